@@ -18,7 +18,7 @@ XGM   RFP RFN VBRF QEP QEN 0 rf_gm
 XQUAD LOP LON VLO QEP QEN QXP QXN 0 lo_quad
 VQP   XP QXP 0
 VQN   XN QXN 0
-XAMP  XP XN OUTP OUTN VBT VBP VCC 0 if_amp
+XAMP  XP XN OUTP OUTN OUTP OUTN VBT VBP VCC 0 if_amp
 XDAC  0 0 0 0 0 VDDL VDDL VDDL VDDL VDDL VDDL 0 0 XP XN VBDAC 0 trim_dac   ; code 32
 RLOAD OUTP OUTN 500
 VLOD  LOP LON dc 0.3

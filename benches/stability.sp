@@ -11,7 +11,7 @@ IREF  VCC IREF 100u
 XBIAS IREF VBRF VLO VBT VBP VBDAC VCC 0 bias
 XGM   RFP RFN VBRF QEP QEN 0 rf_gm
 XQUAD LOP LON VLO QEP QEN XP XN 0 lo_quad
-XAMP  XP XN OUTP OUTN VBT VBP VCC 0 if_amp
+XAMP  XP XN OUTP OUTN FBP FBN VBT VBP VCC 0 if_amp
 XDAC  0 0 0 0 0 VDDL VDDL VDDL VDDL VDDL VDDL 0 0 XP XN VBDAC 0 trim_dac   ; code 32
 VDDL  VDDL 0 {vdd_logic}
 
@@ -29,6 +29,10 @@ CLN   IFN 0 0.5p
 CWP   XP 0 40f
 CWN   XN 0 40f
 
+* Loop probes, in series with each feedback resistor
+VLPN  OUTN FBN 0
+VLPP  OUTP FBP 0
+
 * Current injection
 IINP  0 OUTP dc 0 ac 0
 IINN  0 OUTN dc 0 ac 0
@@ -38,20 +42,20 @@ set noaskquit
 op
 
 * voltage injection, differential
-alter @v.xamp.vlpn[acmag] = 1
-alter @v.xamp.vlpp[acmag] = -1
+alter @vlpn[acmag] = 1
+alter @vlpp[acmag] = -1
 ac dec 40 1e6 100e9
 let va = v(outn)
-let vb = v(xamp.fbn)
-let ib = i(v.xamp.vlpn)
+let vb = v(fbn)
+let ib = i(vlpn)
 
 * current injection, differential
-alter @v.xamp.vlpn[acmag] = 0
-alter @v.xamp.vlpp[acmag] = 0
+alter @vlpn[acmag] = 0
+alter @vlpp[acmag] = 0
 alter @iinn[acmag] = 1
 alter @iinp[acmag] = -1
 ac dec 40 1e6 100e9
-let ic = i(v.xamp.vlpn)
+let ic = i(vlpn)
 
 * Middlebrook's combination of the two injections
 let tv = -ac1.va / ac1.vb

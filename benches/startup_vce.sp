@@ -13,7 +13,7 @@ IREF  VCC IREF pwl(0 0 20n 100u)
 XBIAS IREF VBRF VLO VBT VBP VBDAC VCC 0 bias
 XGM   RFP RFN VBRF QEP QEN 0 rf_gm
 XQUAD LOP LON VLO QEP QEN XP XN 0 lo_quad
-XAMP  XP XN OUTP OUTN VBT VBP VCC 0 if_amp
+XAMP  XP XN OUTP OUTN OUTP OUTN VBT VBP VCC 0 if_amp
 XDAC  0 0 0 0 0 VDDL VDDL VDDL VDDL VDDL VDDL 0 0 XP XN VBDAC 0 trim_dac   ; code 32
 RLOAD OUTP OUTN 500
 CRP   RFP 0 10p

@@ -37,7 +37,7 @@ XLIN  IFNI IFN VSS access_line length=200
 * Signal path
 XGM   RFPI RFNI VBRF QEP QEN VSS rf_gm
 XQUAD LOPI LONI VLO QEP QEN XP XN VSS lo_quad
-XAMP  XP XN IFPI IFNI VBT VBP VCC VSS if_amp
+XAMP  XP XN IFPI IFNI IFPI IFNI VBT VBP VCC VSS if_amp
 XBIAS IREF VBRF VLO VBT VBP VBDAC VCC VSS bias
 
 * Calibration

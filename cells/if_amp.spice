@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * if_amp.spice   Shunt-feedback IF stage with emitter followers
 * ----------------------------------------------------------------------------
-.subckt if_amp INP INN OUTP OUTN VBT VBP VCC VSS
+.subckt if_amp INP INN OUTP OUTN FBP FBN VBT VBP VCC VSS
 
 * Input pair, eight separate instances a side
 * 0.25 mA each. The input side INP drives collector CN and so output OUTN.
@@ -44,17 +44,13 @@ XMSN  OUTN VBT VSS VSS sg13_hv_nmos w=75u l=1u ng=15  ; 2 mA follower plus 1.6 m
 XMSP  OUTP VBT VSS VSS sg13_hv_nmos w=75u l=1u ng=15
 
 * Feedback and common-mode resistors
-* RF and RB of 470 ohm at 60 um2 or more each, for matching
+* RF and RB of 470 ohm at 60 um2 or more each, for matching. RF returns
+* through the FBN and FBP ports, which the level above joins to OUTN and
+* OUTP, so that the stability testbench can break the loop outside.
 XRFN  FBN INP VSS rppd w=6u l=10.8u    ; RF, sets the transimpedance
 XRFP  FBP INN VSS rppd w=6u l=10.8u
-XCFN  FBN INP cap_cmim w=10u l=10u     ; 150 fF, pole near 2.3 GHz, cuts the LO ripple at the output
-XCFP  FBP INN cap_cmim w=10u l=10u
-
-* Loop probes
-* Zero-volt sources carry no function. The stability testbench drives
-* them for Tian's loop-gain method.
-VLPN  OUTN FBN 0
-VLPP  OUTP FBP 0
+XCFN  FBN INP cap_cmim w=5.8u l=5.8u   ; 50 fF, pole near 7 GHz, trims LO ripple and keeps the 1 GHz IF flat
+XCFP  FBP INN cap_cmim w=5.8u l=5.8u
 XRBN  VCC INP VSS rppd w=6u l=10.8u    ; RB = RF, noise gain 2
 XRBP  VCC INN VSS rppd w=6u l=10.8u
 
