@@ -1,9 +1,10 @@
-* conversion: gain at RF 2, 6 and 10 GHz, IF 100 MHz, LO 0 dBm, RF -30 dBm
+* conversion: gain at RF 2, 6 and 10 GHz and at 1 GHz IF, LO 0 dBm, RF -30 dBm
 * ----------------------------------------------------------------------------
 * The trim code is forced to 32 by override, so the calibration logic idles.
-* One transient holds the three tones in turn, 15 ns each, and each is
-* measured over the last 10 ns of its turn. The logic co-simulation can run
-* only once a process. LO on the high side at 2 GHz, low side at 6 and 10 GHz.
+* One transient holds the four tones in turn, 15 ns each, and each is
+* measured over the last 10 ns of its turn. IF 100 MHz with the LO on the
+* high side at 2 GHz and the low side at 6 and 10 GHz, then IF 1 GHz with
+* RF 6.9 GHz and LO 5.9 GHz.
 * ----------------------------------------------------------------------------
 
 .param frf=6.0g flo=5.9g arf=14.142m alo=0.4472 t_rf=0 t_lo=0 c_couple=10p
@@ -34,10 +35,11 @@ ROV5  OVR5 HIGH 1k
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save v(ifp) v(ifn)
+save v(ifp) v(ifn) v(losp) v(losn) v(rfsp) v(rfsn)
 stop when time = 15n
 stop when time = 30n
-tran 1p 45n 0 4p
+stop when time = 45n
+tran 1p 60n 0 4p
 
 * 2 GHz from 15 ns
 alter @vrfp[sin] = [ 0 14.142m 2.0g 0 ]
@@ -53,7 +55,16 @@ alter @vlop[sin] = [ 0 0.4472 9.9g 0 ]
 alter @vlon[sin] = [ 0 -0.4472 9.9g 0 ]
 resume
 
+* 1 GHz IF from 45 ns
+alter @vrfp[sin] = [ 0 14.142m 6.9g 0 ]
+alter @vrfn[sin] = [ 0 -14.142m 6.9g 0 ]
+alter @vlop[sin] = [ 0 0.4472 5.9g 0 ]
+alter @vlon[sin] = [ 0 -0.4472 5.9g 0 ]
+resume
+
 let vif = v(ifp) - v(ifn)
-wrdata conversion.dat vif
+let vlosource = v(losp) - v(losn)
+let vrfsource = v(rfsp) - v(rfsn)
+wrdata conversion.dat vif vlosource vrfsource
 .endc
 .end

@@ -118,11 +118,21 @@ def code_at(table, index, threshold):
     return code
 
 
-def best_code(offsets):
-    """Code of least absolute residual; offsets maps code to offset."""
-    if not offsets:
-        raise MeasureError("no code windows")
-    return min(sorted(offsets), key=lambda code: abs(offsets[code]))
+def best_code(intercept, slope):
+    """Code of least absolute residual over the whole trim range, from the
+    line fitted to the swept codes."""
+    return min(range(64), key=lambda code: abs(intercept + slope * code))
+
+
+def frequency(time, values, start, stop):
+    """Frequency from the rising zero crossings between start and stop."""
+    crossings = []
+    for (t0, v0), (t1, v1) in zip(zip(time, values), zip(time[1:], values[1:])):
+        if start <= t0 and t1 <= stop and v0 < 0 <= v1:
+            crossings.append(t0 + (t1 - t0) * v0 / (v0 - v1))
+    if len(crossings) < 3:
+        raise MeasureError(f"no tone from {start:g} to {stop:g}")
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
 def line_fit(points):
@@ -136,6 +146,17 @@ def line_fit(points):
     return mean_y - slope * mean_x, slope
 
 
+def check_source(name, time, values, start, stop, emf, tolerance=0.02):
+    """Frequency of a source, whose EMF must be the one the figures are
+    referred to. The amplitude is taken over whole periods of the tone."""
+    hertz = frequency(time, values, start, stop)
+    periods = math.floor((stop - start) * hertz)
+    amplitude = tone(time, values, hertz, start, start + periods / hertz)
+    if abs(amplitude - emf) > tolerance * emf:
+        raise MeasureError(f"{name} source amplitude {amplitude:.4g} V, meant {emf:.4g} V")
+    return hertz
+
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
@@ -146,25 +167,53 @@ def mixer(arguments):
     differential = column(table, "vif")
     nanosecond = 1e-9
 
+    # stimulus read back: LO through the calibration, RF tone, their difference
+    lo_hz = check_source("LO", time, column(table, "vlosource"),
+                         (arguments.first_decision - 1.0) * nanosecond,
+                         arguments.tone_at * nanosecond, arguments.lo_emf)
+    tone_start = arguments.tone_at * nanosecond
+    tone_stop = tone_start + arguments.tone_periods / (arguments.if_hz)
+    rf_hz = check_source("RF", time, column(table, "vrfsource"), tone_start, tone_stop,
+                         arguments.rf_emf)
+    if abs(abs(rf_hz - lo_hz) - arguments.if_hz) > 0.005 * arguments.if_hz:
+        raise MeasureError(f"RF {rf_hz:.6g} Hz and LO {lo_hz:.6g} Hz do not give the IF")
+
     done_index = nearest(time, arguments.done_at * nanosecond)
     if column(table, "done")[done_index] < arguments.logic_threshold:
         raise MeasureError(f"DONE is low at {arguments.done_at:g} ns")
     landed = code_at(table, done_index, arguments.logic_threshold)
-    offsets = {}
-    for step, delta in enumerate(range(-2, 3)):
-        code = landed + delta
-        if not 0 <= code <= 63:
-            continue
-        start = (arguments.steps_at + step * arguments.step_ns + arguments.settle_ns) * nanosecond
-        stop = start + arguments.average_ns * nanosecond
-        offsets[code] = average(time, differential, start, stop)
-    best = best_code(offsets)
-    if landed not in offsets:
-        raise MeasureError(f"landed code {landed} has no window")
-    intercept, slope = line_fit(sorted(offsets.items()))
 
-    tone_start = arguments.tone_at * nanosecond
-    tone_stop = tone_start + arguments.tone_periods / (arguments.if_hz)
+    # code windows of whole LO periods, each with the code read on the pins:
+    # the landed code, then the forced sweep
+    periods = math.floor(arguments.average_ns * nanosecond * lo_hz)
+    if periods < 1:
+        raise MeasureError("code window shorter than one LO period")
+    length = periods / lo_hz
+    try:
+        codes = [int(code) for code in arguments.codes.split(",")]
+    except ValueError:
+        raise MeasureError(f"codes {arguments.codes!r} are not integers")
+    if len(set(codes)) < 2 or not all(0 <= code <= 63 for code in codes):
+        raise MeasureError(f"codes {arguments.codes!r}: two or more from 0 to 63")
+    windows = [(landed, arguments.landed_at * nanosecond)]
+    for step, code in enumerate(codes):
+        start = arguments.steps_at + step * arguments.step_ns + arguments.settle_ns
+        windows.append((code, start * nanosecond))
+
+    offsets = []
+    for number, (forced, start) in enumerate(windows):
+        stop = start + length
+        for index in range(len(time)):
+            if start <= time[index] <= stop:
+                read = code_at(table, index, arguments.logic_threshold)
+                if read != forced:
+                    raise MeasureError(f"window {number} holds code {read} at "
+                                       f"{time[index] / nanosecond:.3f} ns, meant {forced}")
+        offsets.append((forced, average(time, differential, start, stop)))
+    residual = offsets[0][1]
+    intercept, slope = line_fit(offsets[1:])
+    best = best_code(intercept, slope)
+
     amplitude = tone(time, differential, arguments.if_hz, tone_start, tone_stop)
     reference = arguments.rf_emf / 2
     supply = average(time, column(table, "isupply"), tone_start, tone_stop)
@@ -173,9 +222,13 @@ def mixer(arguments):
                           (arguments.first_decision - 1.0) * nanosecond,
                           arguments.first_decision * nanosecond)
 
-    # settling is judged over the quiet bias phase, before the LO starts
+    # settling is judged over the quiet bias phase, before the LO starts, and
+    # that phase must be longer than the limit so that a slow bias shows
     ready = arguments.ready_ns * nanosecond
     reference_time = arguments.bias_final_ns * nanosecond
+    if arguments.bias_final_ns - arguments.ready_ns <= arguments.settle_limit_ns:
+        raise MeasureError(f"bias window of {arguments.bias_final_ns - arguments.ready_ns:g} ns "
+                           f"is not longer than the {arguments.settle_limit_ns:g} ns limit")
     settle = ready
     for name in arguments.bias_nodes.split(","):
         values = column(table, name)
@@ -185,7 +238,7 @@ def mixer(arguments):
     return [
         ("gain_db", 20 * math.log10(amplitude / reference)),
         ("offset_pre_mv", 1e3 * (intercept + slope * 31.5)),
-        ("offset_post_mv", 1e3 * offsets[landed]),
+        ("offset_post_mv", 1e3 * residual),
         ("code_error", abs(landed - best)),
         ("landed_code", landed),
         ("best_code", best),
@@ -193,33 +246,103 @@ def mixer(arguments):
         ("supply_ma", 1e3 * supply),
         ("ripple_pp_mv", 1e3 * ripple),
         ("settle_ns", (settle - ready) / nanosecond),
+        ("lo_ghz", lo_hz / 1e9),
+        ("rf_ghz", rf_hz / 1e9),
     ]
 
 
 def conversion(arguments):
+    """Each tone runs in its own window, given as NAME=START_NS:RF_GHZ:IF_MHZ.
+    The window holds window_ns, whole periods of every tone in it."""
     table = read_table(arguments.data)
     time = column(table, "time")
     differential = column(table, "vif")
+    nanosecond = 1e-9
     reference = arguments.rf_emf / 2
     gains = {}
     for entry in arguments.tone:
-        name, _, start = entry.partition("=")
+        name, _, setting = entry.partition("=")
         try:
-            start = float(start) * 1e-9
+            start, rf_ghz, if_mhz = (float(field) for field in setting.split(":"))
         except ValueError:
-            raise MeasureError(f"tone {entry!r} is not NAME=START_NS")
-        stop = start + arguments.tone_periods / arguments.if_hz
-        amplitude = tone(time, differential, arguments.if_hz, start, stop)
+            raise MeasureError(f"tone {entry!r} is not NAME=START_NS:RF_GHZ:IF_MHZ")
+        start *= nanosecond
+        stop = start + arguments.window_ns * nanosecond
+        if_hz = if_mhz * 1e6
+        rf_hz = check_source(f"{name} RF", time, column(table, "vrfsource"), start, stop,
+                             arguments.rf_emf)
+        lo_hz = check_source(f"{name} LO", time, column(table, "vlosource"), start, stop,
+                             arguments.lo_emf)
+        if abs(rf_hz - rf_ghz * 1e9) > 1e-3 * rf_hz or abs(abs(rf_hz - lo_hz) - if_hz) > 5e-3 * if_hz:
+            raise MeasureError(f"{name}: RF {rf_hz:.6g} Hz and LO {lo_hz:.6g} Hz, "
+                               f"meant RF {rf_ghz:g} GHz and IF {if_mhz:g} MHz")
+        amplitude = tone(time, differential, if_hz, start, stop)
         if amplitude <= 0:
             raise MeasureError(f"no tone in the {name} window")
         gains[name] = 20 * math.log10(amplitude / reference)
     figures = [(f"gain_{name}_db", gain) for name, gain in gains.items()]
-    if arguments.flatness:
-        low, _, high = arguments.flatness.partition(",")
-        if low not in gains or high not in gains:
-            raise MeasureError(f"flatness needs {low} and {high}")
-        figures.append(("flatness_db", gains[high] - gains[low]))
+    for option, figure in ((arguments.flatness, "flatness_db"), (arguments.band, "if_band_db")):
+        if option:
+            low, _, high = option.partition(",")
+            if low not in gains or high not in gains:
+                raise MeasureError(f"{figure} needs {low} and {high}")
+            figures.append((figure, gains[high] - gains[low]))
     return figures
+
+
+def landing(arguments):
+    """Code error of a calibration from the offset at code 31.5 (read while
+    reset holds code 32 with the half-unit sink on) and the residual at the
+    landed code, which give the trim step between them."""
+    table = read_table(arguments.data)
+    time = column(table, "time")
+    differential = column(table, "vif")
+    nanosecond = 1e-9
+
+    injected = average(time, column(table, "injected"), arguments.reset_at * nanosecond,
+                       arguments.landed_at * nanosecond)
+    meant = arguments.inject_lsb * arguments.unit_ua * 1e-6
+    if abs(injected - meant) > 1e-3 * abs(meant) + 1e-12:
+        raise MeasureError(f"injected {injected:.4g} A, meant {meant:.4g} A")
+    lo_hz = check_source("LO", time, column(table, "vlosource"),
+                         arguments.reset_at * nanosecond, arguments.landed_at * nanosecond,
+                         arguments.lo_emf)
+
+    done_index = nearest(time, arguments.done_at * nanosecond)
+    if column(table, "done")[done_index] < arguments.logic_threshold:
+        raise MeasureError(f"DONE is low at {arguments.done_at:g} ns")
+    landed = code_at(table, done_index, arguments.logic_threshold)
+    if abs(landed - 31.5) < 4:
+        raise MeasureError(f"landed at {landed}, too near mid-scale to give the trim step")
+
+    periods = math.floor(arguments.average_ns * nanosecond * lo_hz)
+    if periods < 1:
+        raise MeasureError("window shorter than one LO period")
+    length = periods / lo_hz
+    offsets = []
+    for forced, start in ((32, arguments.reset_at), (landed, arguments.landed_at)):
+        start *= nanosecond
+        for index in range(len(time)):
+            if start <= time[index] <= start + length:
+                read = code_at(table, index, arguments.logic_threshold)
+                if read != forced:
+                    raise MeasureError(f"window at {start / nanosecond:g} ns holds code {read}, "
+                                       f"meant {forced}")
+        offsets.append(average(time, differential, start, start + length))
+    before, after = offsets
+    slope = (after - before) / (landed - 31.5)
+    if slope >= 0:
+        raise MeasureError("the residual grew away from mid-scale: the search ran the wrong way")
+    best = best_code(before - slope * 31.5, slope)
+    return [
+        ("offset_pre_mv", 1e3 * before),
+        ("offset_post_mv", 1e3 * after),
+        ("lsb_mv", -1e3 * slope),
+        ("offset_lsb", before / -slope),
+        ("landed_code", landed),
+        ("best_code", best),
+        ("code_error", abs(landed - best)),
+    ]
 
 
 def main(argv=None):
@@ -228,29 +351,39 @@ def main(argv=None):
 
     run = commands.add_parser("mixer")
     run.add_argument("data")
-    for name in ("done_at", "steps_at", "step_ns", "settle_ns", "average_ns", "tone_at",
-                 "first_decision", "ready_ns", "bias_final_ns"):
+    for name in ("done_at", "landed_at", "steps_at", "step_ns", "settle_ns", "average_ns",
+                 "tone_at", "first_decision", "ready_ns", "bias_final_ns", "settle_limit_ns"):
         run.add_argument("--" + name.replace("_", "-"), dest=name, type=float, required=True)
     run.add_argument("--tone-periods", type=int, default=2)
     run.add_argument("--if-hz", type=float, default=100e6)
     run.add_argument("--rf-emf", type=float, required=True)
+    run.add_argument("--lo-emf", type=float, required=True)
+    run.add_argument("--codes", required=True, help="forced codes in turn, as 9,22,32")
     run.add_argument("--logic-threshold", type=float, default=0.6)
-    run.add_argument("--bias-nodes", default="vlo,vbrf,vx")
+    run.add_argument("--bias-nodes", default="vlo,vbrf,vx,vbt,vbp,vbdac")
 
     sweep = commands.add_parser("conversion")
     sweep.add_argument("data")
-    sweep.add_argument("--tone", action="append", required=True, help="NAME=START_NS")
-    sweep.add_argument("--tone-periods", type=int, default=1)
-    sweep.add_argument("--if-hz", type=float, default=100e6)
+    sweep.add_argument("--tone", action="append", required=True,
+                       help="NAME=START_NS:RF_GHZ:IF_MHZ")
+    sweep.add_argument("--window-ns", type=float, default=10.0)
     sweep.add_argument("--rf-emf", type=float, required=True)
-    sweep.add_argument("--flatness", default="")
+    sweep.add_argument("--lo-emf", type=float, required=True)
+    sweep.add_argument("--flatness", default="", help="LOW,HIGH: gain of HIGH less LOW")
+    sweep.add_argument("--band", default="", help="LOW,HIGH: gain of HIGH less LOW")
+
+    search = commands.add_parser("landing")
+    search.add_argument("data")
+    for name in ("reset_at", "done_at", "landed_at", "average_ns", "inject_lsb"):
+        search.add_argument("--" + name.replace("_", "-"), dest=name, type=float, required=True)
+    search.add_argument("--lo-emf", type=float, required=True)
+    search.add_argument("--unit-ua", type=float, default=1.25)
+    search.add_argument("--logic-threshold", type=float, default=0.6)
 
     arguments = parser.parse_args(argv)
     try:
-        if arguments.command == "mixer":
-            figures = mixer(arguments)
-        else:
-            figures = conversion(arguments)
+        benches = {"mixer": mixer, "conversion": conversion, "landing": landing}
+        figures = benches[arguments.command](arguments)
     except MeasureError as error:
         print(f"ifmeas: {error}", file=sys.stderr)
         return 1

@@ -1,14 +1,16 @@
 * mixer: start-up, calibration with the LO running, code sweep, 6 GHz tone
 * ----------------------------------------------------------------------------
 * Supplies ramp in 20 ns with the LO off, so the simulator takes coarse
-* steps until the LO starts at 158 ns. RST_N rises at 178 ns, while CLK is
-* high, so the SAR arms at the falling edge at 179 ns and decides at the six
-* CLK rising edges from 181 ns. DONE rises at 203 ns. From 208 ns the trim code
-* is forced to c-2 .. c+2 for 6 ns each, then released, and the RF tone
-* starts at 238 ns.
+* steps through the quiet bias phase, which lasts 210 ns from 90 % supply so
+* that a bias slower than the 200 ns start-up limit shows. The LO starts at
+* 230 ns. RST_N rises at 250 ns, while CLK is high, so the SAR arms at the
+* falling edge at 251 ns and decides at the six CLK rising edges from 253 ns.
+* DONE rises at 276.3 ns and the landed code is measured until 282 ns. Five
+* fixed codes are then forced for 6 ns each and released, and the RF tone
+* starts at 312 ns.
 * ----------------------------------------------------------------------------
 
-.param frf=6.0g flo=5.9g arf=14.142m alo=0.4472 t_rf=238n t_lo=158n c_couple=10p
+.param frf=6.0g flo=5.9g arf=14.142m alo=0.4472 t_rf=312n t_lo=230n c_couple=10p
 
 * Supplies and reference
 VCC   VCC  0 pwl(0 0 20n {vdd})
@@ -18,29 +20,33 @@ IREF  VCC IREF pwl(0 0 20n 100u)
 * Calibration clock and reset, 50 ps edges through 50 ohm
 VCLK  CLKS 0 pulse(0 {vdd_logic} 1n 50p 50p 1.95n 4n)
 RCLK  CLKS CLK 50
-VRST  RSTS 0 pwl(0 0 178n 0 178.05n {vdd_logic})
+VRST  RSTS 0 pwl(0 0 250n 0 250.05n {vdd_logic})
 RRST  RSTS RST_N 50
 
-* Override pins, stepped from the control block; RC gives 50 ps edges
-VOVE  OVES 0 dc 0
+* Override pins
+* Codes 9, 22, 32, 43 and 54, which move every bit, for 6 ns each from
+* 282 ns, then released. The sources change only at fixed times, so the
+* deck needs no stop, alter or resume, one of which was once stepped over.
+* RC gives 50 ps edges.
+VOVE  OVES 0 pwl(0 0 282n 0 282.05n {vdd_logic} 312n {vdd_logic} 312.05n 0)
 ROVE  OVES OVR_EN 100
 COVE  OVR_EN 0 0.5p
-VOV0  OVS0 0 dc 0
+VOV0  OVS0 0 pwl(0 0 282n 0 282.05n {vdd_logic} 288n {vdd_logic} 288.05n 0 300n 0 300.05n {vdd_logic} 306n {vdd_logic} 306.05n 0)
 ROV0  OVS0 OVR0 100
 COV0  OVR0 0 0.5p
-VOV1  OVS1 0 dc 0
+VOV1  OVS1 0 pwl(0 0 288n 0 288.05n {vdd_logic} 294n {vdd_logic} 294.05n 0 300n 0 300.05n {vdd_logic} 312n {vdd_logic} 312.05n 0)
 ROV1  OVS1 OVR1 100
 COV1  OVR1 0 0.5p
-VOV2  OVS2 0 dc 0
+VOV2  OVS2 0 pwl(0 0 288n 0 288.05n {vdd_logic} 294n {vdd_logic} 294.05n 0 306n 0 306.05n {vdd_logic} 312n {vdd_logic} 312.05n 0)
 ROV2  OVS2 OVR2 100
 COV2  OVR2 0 0.5p
-VOV3  OVS3 0 dc 0
+VOV3  OVS3 0 pwl(0 0 282n 0 282.05n {vdd_logic} 288n {vdd_logic} 288.05n 0 300n 0 300.05n {vdd_logic} 306n {vdd_logic} 306.05n 0)
 ROV3  OVS3 OVR3 100
 COV3  OVR3 0 0.5p
-VOV4  OVS4 0 dc 0
+VOV4  OVS4 0 pwl(0 0 288n 0 288.05n {vdd_logic} 294n {vdd_logic} 294.05n 0 306n 0 306.05n {vdd_logic} 312n {vdd_logic} 312.05n 0)
 ROV4  OVS4 OVR4 100
 COV4  OVR4 0 0.5p
-VOV5  OVS5 0 dc 0
+VOV5  OVS5 0 pwl(0 0 294n 0 294.05n {vdd_logic} 312n {vdd_logic} 312.05n 0)
 ROV5  OVS5 OVR5 100
 COV5  OVR5 0 0.5p
 
@@ -64,56 +70,10 @@ set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(xdut.xcmp.inpf) v(xdut.xcmp.innf) i(vcc) i(vddl) v(vddl)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(done)
-+ v(xdut.vlo) v(xdut.vbrf) v(xdut.xp)
++ v(xdut.vlo) v(xdut.vbrf) v(xdut.xp) v(xdut.vbt) v(xdut.vbp) v(xdut.vbdac)
++ v(losp) v(losn) v(rfsp) v(rfsn)
 
-stop when time = 208n
-stop when time = 214n
-stop when time = 220n
-stop when time = 226n
-stop when time = 232n
-stop when time = 238n
-tran 20p 254n 0 0.5n
-
-* landed code from the trim pins, then c-2
-let last = length(time) - 1
-let code = 0
-let bit = 0
-let weight = 1
-while bit < 6
-  let level = v(trim$&bit)[last]
-  if level > 0.6
-    let code = code + weight
-  end
-  let weight = weight * 2
-  let bit = bit + 1
-end
-echo "landed code $&code"
-let vlogic = v(vddl)[last]
-let forced = code - 2
-alter vove dc = $&vlogic
-let step = 0
-while step < 5
-  if step > 0
-    resume
-  end
-  let value = forced + step
-  if value < 0
-    let value = 0
-  end
-  if value > 63
-    let value = 63
-  end
-  let bit = 0
-  while bit < 6
-    let level = vlogic * (floor(value / 2^bit) - 2 * floor(value / 2^(bit+1)))
-    alter vov$&bit dc = $&level
-    let bit = bit + 1
-  end
-  let step = step + 1
-end
-resume
-alter vove dc = 0
-resume
+tran 20p 328n 0 0.5n
 
 let vif = v(ifp) - v(ifn)
 let vcmp = v(xdut.xcmp.inpf) - v(xdut.xcmp.innf)
@@ -121,6 +81,11 @@ let isupply = -(i(vcc) + i(vddl))
 let vlo = v(xdut.vlo)
 let vbrf = v(xdut.vbrf)
 let vx = v(xdut.xp)
+let vbt = v(xdut.vbt)
+let vbp = v(xdut.vbp)
+let vbdac = v(xdut.vbdac)
+let vlosource = v(losp) - v(losn)
+let vrfsource = v(rfsp) - v(rfsn)
 let trim0 = v(trim0)
 let trim1 = v(trim1)
 let trim2 = v(trim2)
@@ -128,6 +93,7 @@ let trim3 = v(trim3)
 let trim4 = v(trim4)
 let trim5 = v(trim5)
 let done = v(done)
-wrdata mixer.dat vif vcmp isupply trim0 trim1 trim2 trim3 trim4 trim5 done vlo vbrf vx
+wrdata mixer.dat vif vcmp isupply trim0 trim1 trim2 trim3 trim4 trim5 done vlo vbrf vx vbt vbp vbdac
++ vlosource vrfsource
 .endc
 .end
