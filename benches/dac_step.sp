@@ -15,6 +15,7 @@ IREF  VCC IREF 100u
 XBIAS IREF VBRF VLO VBT VBP VBDAC VCC 0 bias
 XGM   RFP RFN VBRF QEP QEN 0 rf_gm
 XQUAD LOP LON VLO QEP QEN XP XN 0 lo_quad
+XCLP  XP XN VLO 0 quad_clamp
 XAMP  XP XN OUTP OUTN OUTP OUTN VBT VBP VCC 0 if_amp
 XDAC  D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5 HALF XP XN VBDAC 0 trim_dac
 XIF   T0 T1 T2 T3 T4 T5 LOW LOW LOW D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5

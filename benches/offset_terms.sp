@@ -16,6 +16,7 @@ IREF  VCC IREF 100u
 XBIAS IREF VBRF VLO VBT VBP VBDAC VCC 0 bias
 XGM   RFP RFN VBRF QEP QEN 0 rf_gm
 XQUAD LOP LON VLO QEP QEN QXP QXN 0 lo_quad
+XCLP  XP XN VLO 0 quad_clamp
 VQP   XP QXP 0
 VQN   XN QXN 0
 XAMP  XP XN OUTP OUTN OUTP OUTN VBT VBP VCC 0 if_amp

@@ -11,6 +11,7 @@ IREF  VCC IREF 100u
 XBIAS IREF VBRF VLO VBT VBP VBDAC VCC 0 bias
 XGM   RFP RFN VBRF QEP QEN 0 rf_gm
 XQUAD LOP LON VLO QEP QEN XP XN 0 lo_quad
+XCLP  XP XN VLO 0 quad_clamp
 XAMP  XP XN OUTP OUTN FBP FBN VBT VBP VCC 0 if_amp
 XDAC  0 0 0 0 0 VDDL VDDL VDDL VDDL VDDL VDDL 0 0 XP XN VBDAC 0 trim_dac   ; code 32
 VDDL  VDDL 0 {vdd_logic}

@@ -1,120 +1,167 @@
-* startup_vce: highest npn13G2 Vce from the supply ramp, with IREF on time and late
-* ----------------------------------------------------------------------------
-* The biased core ramps VCC in 20 ns. In the first run IREF ramps with VCC,
-* in the second it stays off until 300 ns. Groups as in the headroom
-* testbench: 1-8 rf_gm, 9-12 lo_quad, 13-14 if_amp pair, 15-16 followers,
-* 17-23 bias, 24-31 rf_gm XQP5-8 and XQN5-8.
+* startup_vce: highest npn13G2 Vce from a supply ramp, IREF on time, late and absent
 * ----------------------------------------------------------------------------
 
-VCC   VCC 0 pwl(0 0 20n {vdd})
-VDDL  VDDL 0 pwl(0 0 20n {vdd_logic})
-IREF  VCC IREF pwl(0 0 20n 100u)
+.param tramp=20n
+.csparam ramp = {tramp}
+.csparam vcc_target = {vdd}
+.csparam vddl_target = {vdd_logic}
 
-XBIAS IREF VBRF VLO VBT VBP VBDAC VCC 0 bias
-XGM   RFP RFN VBRF QEP QEN 0 rf_gm
-XQUAD LOP LON VLO QEP QEN XP XN 0 lo_quad
-XAMP  XP XN OUTP OUTN OUTP OUTN VBT VBP VCC 0 if_amp
-XDAC  0 0 0 0 0 VDDL VDDL VDDL VDDL VDDL VDDL 0 0 XP XN VBDAC 0 trim_dac   ; code 32
-RLOAD OUTP OUTN 500
-CRP   RFP 0 10p
-CRN   RFN 0 10p
-CLP   LOP 0 10p
-CLN   LON 0 10p
+VCC   VCC 0 pwl(0 0 {tramp} {vdd})
+VDDL  VDDL 0 pwl(0 0 {tramp} {vdd_logic})
+IREF  VCC IREF pwl(0 0 {tramp} 100u)
+
+* ----------------------------------------------------------------------------
+* Core, net names as in akamix
+* ----------------------------------------------------------------------------
+* RF and LO pins carry the largest coupling capacitors allowed, so that VBRF
+* and VLO charge as slowly as they can. Code 32 on the DAC.
+.subckt startup_core IREF VCC VDDL VSS
+XGM   RFPI RFNI VBRF QEP QEN VSS rf_gm
+XQUAD LOPI LONI VLO QEP QEN XP XN VSS lo_quad
+XCLP  XP XN VLO VSS quad_clamp
+XAMP  XP XN IFPI IFNI IFPI IFNI VBT VBP VCC VSS if_amp
+XBIAS IREF VBRF VLO VBT VBP VBDAC VCC VSS bias
+XDAC  VSS VSS VSS VSS VSS VDDL VDDL VDDL VDDL VDDL VDDL VSS VSS XP XN VBDAC VSS trim_dac
+RLOAD IFPI IFNI 500
+CRP   RFPI VSS 10p
+CRN   RFNI VSS 10p
+CLP   LOPI VSS 10p
+CLN   LONI VSS 10p
+.ends startup_core
+
+XDUT  IREF VCC VDDL 0 startup_core
 
 .options method=gear reltol=1e-3
 .control
 set noaskquit
-tran 0.2n 600n 0 0.2n
-let vce1 = v(qep) - v(xgm.ep1)
-let vce2 = v(qep) - v(xgm.ep2)
-let vce3 = v(qep) - v(xgm.ep3)
-let vce4 = v(qep) - v(xgm.ep4)
-let vce5 = v(qen) - v(xgm.en1)
-let vce6 = v(qen) - v(xgm.en2)
-let vce7 = v(qen) - v(xgm.en3)
-let vce8 = v(qen) - v(xgm.en4)
-let vce9 = v(xp) - v(qep)
-let vce10 = v(xp) - v(qen)
-let vce11 = v(xn) - v(qep)
-let vce12 = v(xn) - v(qen)
-let vce13 = v(xamp.cn) - v(xamp.tail)
-let vce14 = v(xamp.cp) - v(xamp.tail)
-let vce15 = v(xamp.fc) - v(outn)
-let vce16 = v(xamp.fc) - v(outp)
-let vce17 = v(iref) - v(xbias.n1)
-let vce18 = v(xbias.n1) - v(xbias.nr)
-let vce19 = v(xbias.vbc) - v(vbrf)
-let vce20 = v(vbrf) - v(xbias.esv)
-let vce21 = v(xbias.mc1) - v(xbias.em1)
-let vce22 = v(xbias.rc) - v(xbias.re)
-let vce23 = v(vcc) - v(xbias.vbc)
-let vce24 = v(qep) - v(xgm.ep5)
-let vce25 = v(qep) - v(xgm.ep6)
-let vce26 = v(qep) - v(xgm.ep7)
-let vce27 = v(qep) - v(xgm.ep8)
-let vce28 = v(qen) - v(xgm.en5)
-let vce29 = v(qen) - v(xgm.en6)
-let vce30 = v(qen) - v(xgm.en7)
-let vce31 = v(qen) - v(xgm.en8)
-let worst = 0
-let group = 1
-while group <= 31
-  let peak = vecmax(vce$&group)
-  if peak > worst
-    let worst = peak
-    let worst_group = group
-  end
-  let group = group + 1
-end
-set ramp_worst = "$&worst"
-set ramp_group = "$&worst_group"
+save all @iref[current]
 
-alter @iref[pwl] = [ 0 0 300n 0 320n 100u ]
-tran 0.2n 600n 0 0.2n
-let vce1 = v(qep) - v(xgm.ep1)
-let vce2 = v(qep) - v(xgm.ep2)
-let vce3 = v(qep) - v(xgm.ep3)
-let vce4 = v(qep) - v(xgm.ep4)
-let vce5 = v(qen) - v(xgm.en1)
-let vce6 = v(qen) - v(xgm.en2)
-let vce7 = v(qen) - v(xgm.en3)
-let vce8 = v(qen) - v(xgm.en4)
-let vce9 = v(xp) - v(qep)
-let vce10 = v(xp) - v(qen)
-let vce11 = v(xn) - v(qep)
-let vce12 = v(xn) - v(qen)
-let vce13 = v(xamp.cn) - v(xamp.tail)
-let vce14 = v(xamp.cp) - v(xamp.tail)
-let vce15 = v(xamp.fc) - v(outn)
-let vce16 = v(xamp.fc) - v(outp)
-let vce17 = v(iref) - v(xbias.n1)
-let vce18 = v(xbias.n1) - v(xbias.nr)
-let vce19 = v(xbias.vbc) - v(vbrf)
-let vce20 = v(vbrf) - v(xbias.esv)
-let vce21 = v(xbias.mc1) - v(xbias.em1)
-let vce22 = v(xbias.rc) - v(xbias.re)
-let vce23 = v(vcc) - v(xbias.vbc)
-let vce24 = v(qep) - v(xgm.ep5)
-let vce25 = v(qep) - v(xgm.ep6)
-let vce26 = v(qep) - v(xgm.ep7)
-let vce27 = v(qep) - v(xgm.ep8)
-let vce28 = v(qen) - v(xgm.en5)
-let vce29 = v(qen) - v(xgm.en6)
-let vce30 = v(qen) - v(xgm.en7)
-let vce31 = v(qen) - v(xgm.en8)
-let worst = 0
-let group = 1
-while group <= 31
-  let peak = vecmax(vce$&group)
-  if peak > worst
-    let worst = peak
-    let worst_group = group
-  end
-  let group = group + 1
+* Steps scale with the ramp, 0.2 ns for the 20 ns ramp. Slow ramps keep
+* 2 ns at most, because a larger step stopped the late IREF edge at
+* slow_cold with 'timestep too small' in a Gm npn. IREF comes 280 ns after
+* the ramp in the late case, 300 ns for the 20 ns ramp.
+let step = ramp / 100
+if step > 2n
+  let step = 2n
 end
-echo "vce_ramp_v = $ramp_worst"
-echo "vce_ramp_group = $ramp_group"
-echo "vce_late_iref_v = $&worst"
-echo "vce_late_iref_group = $&worst_group"
+let stop = ramp + 580n
+let late_start = ramp + 280n
+let late_end = late_start + 20n
+let settle_from = 0.9 * ramp
+set case_names = ( ramp late_iref no_iref )
+
+let run = 1
+while run <= 3
+  if run = 2
+    alter @iref[pwl] = [ 0 0 $&late_start 0 $&late_end 100u ]
+  end
+  if run = 3
+    alter @iref[pwl] = [ 0 0 $&stop 0 ]
+  end
+  tran $&step $&stop 0 $&step
+  set case = $case_names[$&run]
+
+  * stimulus read back
+  let vcc_end = v(vcc)[length(time) - 1]
+  let vddl_end = v(vddl)[length(time) - 1]
+  let iref_now = @iref[current]
+  let iref_end = iref_now[length(time) - 1]
+  if abs(vcc_end - vcc_target) > 1m
+    echo "startup_vce: $case run ended with VCC at $&vcc_end V, not $&vcc_target V"
+    quit 1
+  end
+  if abs(vddl_end - vddl_target) > 1m
+    echo "startup_vce: $case run ended with VDDL at $&vddl_end V, not $&vddl_target V"
+    quit 1
+  end
+  if run = 1
+    if abs(iref_end - 100u) > 0.1u
+      echo "startup_vce: IREF ended at $&iref_end A, not 100 uA"
+      quit 1
+    end
+  end
+  if run = 2
+    let before = time lt late_start
+    let leak = vecmax(abs(iref_now) * before)
+    if leak > 1n
+      echo "startup_vce: IREF carried $&leak A before its late start"
+      quit 1
+    end
+    if abs(iref_end - 100u) > 0.1u
+      echo "startup_vce: late IREF ended at $&iref_end A, not 100 uA"
+      quit 1
+    end
+  end
+  if run = 3
+    let leak = vecmax(abs(iref_now))
+    if leak > 1n
+      echo "startup_vce: absent IREF carried $&leak A"
+      quit 1
+    end
+  end
+
+  * highest Vce of every group over the whole run
+  .include $ROOT/benches/vce_groups.spice
+  let worst = 0
+  let worst_group = 0
+  let group = 1
+  while group <= vce_groups
+    let peak = vecmax(vce$&group)
+    if peak > worst
+      let worst = peak
+      let worst_group = group
+    end
+    let group = group + 1
+  end
+  if worst_group = 0
+    echo "startup_vce: no Vce group was read in the $case run"
+    quit 1
+  end
+  let trace = vce$&worst_group
+  let index = 0
+  let worst_time = 0
+  while index < length(time)
+    if trace[index] >= worst
+      let worst_time = time[index]
+    end
+    let index = index + 1
+  end
+  let worst_ns = worst_time * 1e9
+  echo "vce_{$case}_v = $&worst"
+  echo "vce_{$case}_group = $&worst_group"
+  echo "vce_{$case}_time_ns = $&worst_ns"
+  let pick = worst_group
+  echo "vce_{$case}: $vce_names[$&pick] at $&worst_ns ns"
+
+  * bias settling after the supplies reach 90%, IREF on time
+  if run = 1
+    let latest = 0
+    foreach node vbrf vlo vbt vbp vbdac
+      let wave = v(xdut.$node)
+      let final = mean(wave[length(time) - 20, length(time) - 1])
+      let outside = abs(wave - final) gt 0.01 * abs(final)
+      let index = length(time) - 1
+      let found = 0
+      while index > 0
+        if found = 0
+          if outside[index] > 0
+            let found = 1
+            if time[index] > latest
+              let latest = time[index]
+            end
+          end
+        end
+        let index = index - 1
+      end
+    end
+    let settle_ns = (latest - settle_from) * 1e9
+    if latest < settle_from
+      let settle_ns = 0
+    end
+    echo "bias_settle_ns = $&settle_ns"
+  end
+
+  let run = run + 1
+end
 .endc
 .end

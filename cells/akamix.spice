@@ -5,17 +5,21 @@
 * ----------------------------------------------------------------------------
 * Access line, one pi section
 * ----------------------------------------------------------------------------
-* Scaled by length from Table I of "Substrate Effects in Wideband SiGe HBT
-* Mixer Circuits", Section II.B: a 367 um, 10 um wide Metal3 line has
-* R = 1.6 ohm, L = 0.38 nH, Cox = 19.4 fF and Rsub = 251.6 ohm. Half of Cox,
-* in series with twice Rsub, sits at each end. These are wiring estimates,
-* not drawn devices, so plain elements are used.
-.subckt access_line A B VSS length=300
-RS   A M  {1.6*length/367}
-LS   M B  {0.38n*length/367}
-CA   A SA {19.4f*length/367/2}
-RA   SA VSS {2*251.6*367/length}
-CB   B SB {19.4f*length/367/2}
+* A Metal3 line over the substrate as the pi section of Section II.B of
+* "Substrate Effects in Wideband SiGe HBT Mixer Circuits" (Table I: 367 um,
+* 10 um wide, Rsub = 251.6 ohm). Half of cox, in series with twice Rsub, sits
+* at each end. These are wiring models, not drawn devices, so plain elements
+* are used. cox is the drawn line's capacitance to the substrate as make
+* line-caps extracts it (Magic, kit rules, layout/core.py draws the lines).
+* L takes the ground of a strip over lossy silicon at the back of the
+* substrate, 710 um as in Section II.C of the same paper. That gives 0.47 nH
+* for the Table I line, which measured 0.38 nH.
+.subckt access_line A B VSS length=300 width=10 cox=55.4f
+RS   A M    {0.088*length/width}                        ; Metal3 88 mohm/sq, typical, kit Magic rules ihp-sg13g2-extract.tech
+LS   M B    {2e-7*ln(8*710/width+width/2840)*length*1u}  ; mu0/(2 pi) ln(8h/w + w/4h) a metre, h = 710 um
+CA   A SA   {cox/2}
+RA   SA VSS {2*251.6*367/length}                        ; Table I Rsub scaled as 1/length
+CB   B SB   {cox/2}
 RB   SB VSS {2*251.6*367/length}
 .ends access_line
 
@@ -27,16 +31,17 @@ RB   SB VSS {2*251.6*367/length}
 + VCC VDDL VSS
 
 * Access lines
-XLRP  RFP RFPI VSS access_line length=300
-XLRN  RFN RFNI VSS access_line length=300
-XLLP  LOP LOPI VSS access_line length=300
-XLLN  LON LONI VSS access_line length=300
-XLIP  IFPI IFP VSS access_line length=200
-XLIN  IFNI IFN VSS access_line length=200
+XLRP  RFP RFPI VSS access_line length=300 cox=55.4f   ; rf_line RFP, make line-caps
+XLRN  RFN RFNI VSS access_line length=300 cox=55.4f   ; rf_line RFN
+XLLP  LOP LOPI VSS access_line length=300 cox=55.4f   ; lo_line LOP
+XLLN  LON LONI VSS access_line length=300 cox=55.4f   ; lo_line LON
+XLIP  IFPI IFP VSS access_line length=200 cox=37.2f   ; if_line IFP
+XLIN  IFNI IFN VSS access_line length=200 cox=37.2f   ; if_line IFN
 
 * Signal path
 XGM   RFPI RFNI VBRF QEP QEN VSS rf_gm
 XQUAD LOPI LONI VLO QEP QEN XP XN VSS lo_quad
+XCLP  XP XN VLO VSS quad_clamp
 XAMP  XP XN IFPI IFNI IFPI IFNI VBT VBP VCC VSS if_amp
 XBIAS IREF VBRF VLO VBT VBP VBDAC VCC VSS bias
 

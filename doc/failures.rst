@@ -98,3 +98,92 @@ latch NMOS 4 um by 0.6 um, an equalizer between XP and XN, a 0.28 ns input
 filter) replaced it, and the sign-off run was repeated on it. Its block
 bench gives 2.3 to 3.3 mV of offset sigma, over the 2 mV target, because the
 kit also draws each device's length.
+
+11 Co-simulated SAR lost input changes
+======================================
+
+In 8 of the 33 mixer runs of a sign-off run a code window held another code
+than the forced one: one trim bit stayed put while its override pin had
+moved, so those runs measured offsets, trim step and code error at wrong
+codes. ngspice's d_cosim passes each input change to Icarus and takes back
+Icarus's outputs, but it cannot abandon a time step. When the analog solver
+rejected a step after such an exchange, XSPICE rolled its event nodes back
+while Icarus kept its new state, and the output change was lost. The SAR is
+now simulated as its synthesised gate netlist: Yosys maps rtl/sar_cal.sv to
+the kit's standard cells, and each cell is written as XSPICE digital
+primitives of its Liberty function, which roll back with the solver. The
+same netlist as the kit's transistor cells was also tried; that mixer run had
+not finished after 6 minutes at tt (the run with d_cosim takes 2.3 minutes),
+so it stays a make target for runs outside CI.
+
+12 Stop stepped over in the mixer testbench
+===========================================
+
+With the gate netlist in place the new window check still failed at tt:
+window 4 held code 31 where 32 was forced. The log showed that the stop at
+298 ns had never been met, so every later alter took effect one window late.
+The testbench now forces a fixed set of codes (9, 22, 32, 43 and 54) from PWL
+sources and needs no stop, alter or resume. The best code comes from the
+line fitted to those five windows over all 64 codes.
+
+13 Flip-flop output delay of the gate model
+===========================================
+
+The first landing run with an injected offset of 15 trim steps landed two
+codes from the best code. The trim code reached the DAC 1.3 ns after the
+falling clock edge, which left 0.7 ns for the IF output and the comparator
+filter to settle before the next decision. The XSPICE flip-flop adds its
+default output delay of 1 ns to the clock delay. Its rise and fall delays are
+now 10 ps, which puts clock to output at 110 ps, and the same case landed on
+the best code.
+
+14 VBRF follower saturated during the supply ramp
+=================================================
+
+A resistor under the VBRF follower's collector diode, added for Vce margin at
+fast_hot, saturated the follower while it charged the RF coupling capacitors
+during a 20 ns ramp. Its base current then starved the IREF stack, and every
+bias taken from that stack lagged by about 5 ns. The resistor was removed and
+the keep-alive reference was set higher at fast_hot instead.
+
+15 Delayed Gm at start-up
+=========================
+
+A resistor between the VBRF follower and VBRF, meant to hold the Gm pair off
+until the quad was biased, made the ramp worse: with X at VCC and the Gm
+still off, the Gm Vce reached 1.73 V. The resistor was removed.
+
+16 Bias chain too slow for a 20 ns ramp
+=======================================
+
+During a 20 ns ramp the quad Vce followed three lags: VLO behind its 20 pF of
+LO coupling capacitors, VBP behind about 7 pF of bleed gates, and VBT behind
+VBP. A stiffer VLO replica with an npn follower that charges the LO
+capacitors, an 800 uA VBP mirror with its own capacitor, a separate VBT
+mirror and the quad clamp cut the peaks from 2.1 to 2.3 V to 1.39 to 1.62 V.
+The hv PMOS of the new VBT mirror kept VBT off below about 2.2 V of VCC, and a
+small capacitor on its gate node now turns it on with the ramp.
+
+17 Termination against the dummy in lo_quad
+===========================================
+
+The first drawn lo_quad failed DRC on pSD.b and EXTB.c, and LVS found LOP and
+LON open. The LO termination resistor sat 0.17 um from the dummy HBT's pSD
+ring, and its Metal2 strap stopped short of its Via1. The terminations moved
+0.6 um further out and each strap now covers its resistor head.
+
+18 INP shorted to INN in the drawn if_amp
+=========================================
+
+LVS of the first drawn if_amp merged INP and INN. Metal2 drain straps of the
+bleed PMOS ran at the same x as the RB and RF head straps that rise to the
+other input bus, and one CF bottom-plate via stack landed on an INN riser.
+The drain straps now skip the columns of the resistor straps, and the CF via
+stacks sit at the capacitor centre.
+
+19 Bleed PMOS rules in the drawn if_amp
+=======================================
+
+DRC failed TGO.e between the bleed PMOS devices and LU.a on their 35 um
+fingers. One ThickGateOx box now covers the row, and 1 um ntap strips sit
+between the devices.
