@@ -345,6 +345,35 @@ def landing(arguments):
     ]
 
 
+def ripple(arguments):
+    """Half the peak-to-peak of the comparator input over whole LO periods,
+    at the forced code."""
+    table = read_table(arguments.data)
+    time = column(table, "time")
+    nanosecond = 1e-9
+    start = arguments.start_ns * nanosecond
+    stop = time[-1]
+    lo_hz = check_source("LO", time, column(table, "vlosource"), start, stop, arguments.lo_emf)
+    if abs(lo_hz - arguments.lo_hz) > 1e-3 * arguments.lo_hz:
+        raise MeasureError(f"LO at {lo_hz:.6g} Hz, meant {arguments.lo_hz:.6g} Hz")
+    periods = math.floor((stop - start) * lo_hz)
+    if periods < arguments.periods:
+        raise MeasureError(f"{periods} LO periods in the window, {arguments.periods} meant")
+    stop = start + arguments.periods / lo_hz
+    for index in range(len(time)):
+        if start <= time[index] <= stop:
+            read = code_at(table, index, arguments.logic_threshold)
+            if read != arguments.code:
+                raise MeasureError(f"code {read} at {time[index] / nanosecond:.3f} ns, "
+                                   f"meant {arguments.code}")
+    values = column(table, "vcmp")
+    return [
+        ("half_pp_mv", 1e3 * peak_to_peak(time, values, start, stop) / 2),
+        ("mean_mv", 1e3 * average(time, values, start, stop)),
+        ("lo_ghz", lo_hz / 1e9),
+    ]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -380,9 +409,19 @@ def main(argv=None):
     search.add_argument("--unit-ua", type=float, default=1.25)
     search.add_argument("--logic-threshold", type=float, default=0.6)
 
+    chop = commands.add_parser("ripple")
+    chop.add_argument("data")
+    chop.add_argument("--start-ns", type=float, required=True)
+    chop.add_argument("--periods", type=int, required=True)
+    chop.add_argument("--lo-hz", type=float, required=True)
+    chop.add_argument("--lo-emf", type=float, required=True)
+    chop.add_argument("--code", type=int, required=True)
+    chop.add_argument("--logic-threshold", type=float, default=0.6)
+
     arguments = parser.parse_args(argv)
     try:
-        benches = {"mixer": mixer, "conversion": conversion, "landing": landing}
+        benches = {"mixer": mixer, "conversion": conversion, "landing": landing,
+                   "ripple": ripple}
         figures = benches[arguments.command](arguments)
     except MeasureError as error:
         print(f"ifmeas: {error}", file=sys.stderr)

@@ -11,11 +11,12 @@
 * ----------------------------------------------------------------------------
 
 .param frf=6.0g flo=5.9g arf=14.142m alo=0.4472 t_rf=312n t_lo=230n c_couple=10p
+.param t_iref=0
 
 * Supplies and reference
 VCC   VCC  0 pwl(0 0 20n {vdd})
 VDDL  VDDL 0 pwl(0 0 20n {vdd_logic})
-IREF  VCC IREF pwl(0 0 20n 100u)
+IREF  VCC IREF pwl(0 0 {t_iref+1p} 0 {t_iref+20n} 100u)
 
 * Calibration clock and reset, 50 ps edges through 50 ohm
 VCLK  CLKS 0 pulse(0 {vdd_logic} 1n 50p 50p 1.95n 4n)

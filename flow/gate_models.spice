@@ -14,6 +14,6 @@
 .model d_nor_gate      d_nor       rise_delay=40p fall_delay=40p
 .model d_xor_gate      d_xor       rise_delay=40p fall_delay=40p
 .model d_xnor_gate     d_xnor      rise_delay=40p fall_delay=40p
-.model d_dff_gate      d_dff       clk_delay=110p set_delay=110p reset_delay=110p
+.model d_dff_gate      d_dff       clk_delay=100p set_delay=100p reset_delay=100p rise_delay=10p fall_delay=10p
 .model d_pullup_gate   d_pullup
 .model d_pulldown_gate d_pulldown

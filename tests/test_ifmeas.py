@@ -384,5 +384,58 @@ class LandingTests(unittest.TestCase):
         self.assertNotEqual(status, 0)
 
 
+# ----------------------------------------------------------------------------
+# Ripple at the comparator input
+# ----------------------------------------------------------------------------
+
+class RippleTests(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "ripple.dat")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, amplitude, lo_hz=2e9, code=32):
+        rows = []
+        for index in range(1501):
+            time = index * 0.01 * NS
+            lo = LO_EMF * math.sin(2 * math.pi * lo_hz * time)
+            # square-ish ripple at the LO frequency, offset 3 mV
+            value = 3e-3 + amplitude * math.tanh(4 * math.sin(2 * math.pi * lo_hz * time + 0.4))
+            bits = [1.2 * ((code >> bit) & 1) for bit in range(6)]
+            rows.append([time, value, lo] + bits)
+        write_table(self.path, ["time", "vcmp", "vlosource"] + [f"trim{bit}" for bit in range(6)], rows)
+
+    def run_ripple(self, lo_hz=2e9):
+        return run(["ripple", self.path, "--start-ns", "10", "--periods", "10", "--lo-hz", str(lo_hz),
+                    "--lo-emf", str(LO_EMF), "--code", "32"])
+
+    def test_known_ripple(self):
+        self.write(1.5e-3)
+        status, figures = self.run_ripple()
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["half_pp_mv"], 1.5 * math.tanh(4), delta=0.02)
+        self.assertAlmostEqual(figures["mean_mv"], 3.0, delta=0.1)
+        self.assertAlmostEqual(figures["lo_ghz"], 2.0, delta=0.001)
+
+    def test_other_lo_fails(self):
+        self.write(1.5e-3, lo_hz=2.1e9)
+        status, _ = self.run_ripple()
+        self.assertNotEqual(status, 0)
+
+    def test_other_code_fails(self):
+        self.write(1.5e-3, code=31)
+        status, _ = self.run_ripple()
+        self.assertNotEqual(status, 0)
+
+    def test_short_window_fails(self):
+        self.write(1.5e-3)
+        status, _ = run(["ripple", self.path, "--start-ns", "10", "--periods", "20", "--lo-hz", "2e9",
+                         "--lo-emf", str(LO_EMF), "--code", "32"])
+        self.assertNotEqual(status, 0)
+
+
 if __name__ == "__main__":
     unittest.main()

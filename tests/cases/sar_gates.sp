@@ -1,17 +1,11 @@
-sar_cosim: SAR search of the co-simulated RTL against a test comparator
+sar_gates: SAR search of the gate netlist against a test comparator
 * ============================================================================
-* sar_cosim.sp    Co-simulated SAR search, two offsets
+* sar_gates.sp    SAR gate netlist search, two offsets
 * ============================================================================
 
 * The comparator below is a behavioural test stand-in only. It is not part of
-* the IP and says nothing about the transistor comparator.
-*
-* libvvp runs one Verilog simulation per process, so a deck can hold exactly
-* one sar_cal. Both offsets are therefore searched in turn, with a second
-* reset between them.
-*
-* Run it through signoff (signoff sim CONFIG sar_cosim). The cell finds the
-* vvp from the run folder, which a plain ngspice run does not have.
+* the IP and says nothing about the transistor comparator. Both offsets are
+* searched in turn, with a second reset between them.
 
 .param offset_high = 13.5
 .param offset_low  = -19.5
