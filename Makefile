@@ -7,7 +7,7 @@ PYTHON  ?= python3
 BUILD   := build
 SHELL   := /bin/bash
 
-.PHONY: all rtl sar-netlist sar-netlist-check layout line-caps mixer bench lo-band ripple-2g iref-late startup-slow unit test clean
+.PHONY: all rtl sar-netlist sar-netlist-check layout line-caps mixer bench lo-band ripple-2g iref-late crossings startup-slow core-png unit test clean
 
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SAR_PORTS := clk=CLK rst_n=RST_N cmp=CMP override_en=OVR_EN \
@@ -59,6 +59,10 @@ sar-netlist-check: $(BUILD)/flow/sar_cal.spice
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core.py $(BUILD)/gds
 
+# Picture of the drawn cells for the datasheet, committed
+core-png: layout
+	$(PYTHON_EXE) layout/core_png.py $(BUILD)/gds doc/core.png
+
 # Capacitance of each drawn access line to the substrate, for cells/akamix.spice
 LINES := rf_line lo_line if_line
 
@@ -102,6 +106,20 @@ ripple-2g: sar-netlist-check
 # Calibration with IREF 300 ns late, to show what the RST_N rule guards
 iref-late: sar-netlist-check
 	signoff sim $(CONFIG) mixer --corner tt --samples 0 --at t_iref=300n --out $(BUILD)/iref_late
+
+# Each block's shortest testbench at the corner crossings, outside CI
+CROSSINGS := cold_high,hot_low,slow_passives,fast_passives
+CROSSING_BENCHES := s11 conversion stability headroom startup_vce dac_step comparator \
+                    trim_dac logic_if
+
+crossings: sar-netlist-check
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	    --out $(BUILD)/crossings/$$bench | tee $(BUILD)/crossings_$$bench.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # Start-up with a 20 us supply ramp at the three corners, too long for CI
 startup-slow:

@@ -24,8 +24,8 @@ XCMP  OUTP OUTN CKOUT CMP VCC VDDL 0 comparator
 RLOAD OUTP OUTN 500
 VLOD  LOP LON dc 0.3
 RRF   RFP RFN 100
-CWXP  XP 0 40f
-CWXN  XN 0 40f
+CWXP  XP 0 10f
+CWXN  XN 0 10f
 
 * Code 31, 32, 48, 75 ps edges
 VLOW  LOW 0 0

@@ -27,8 +27,8 @@ XLN   OUTN IFN 0 access_line length=200
 RLOAD IFP IFN 500
 CLP   IFP 0 0.5p
 CLN   IFN 0 0.5p
-CWP   XP 0 40f
-CWN   XN 0 40f
+CWP   XP 0 10f
+CWN   XN 0 10f
 
 * Loop probes, in series with each feedback resistor
 VLPN  OUTN FBN 0

@@ -14,7 +14,7 @@
 * L takes the ground of a strip over lossy silicon at the back of the
 * substrate, 710 um as in Section II.C of the same paper. That gives 0.47 nH
 * for the Table I line, which measured 0.38 nH.
-.subckt access_line A B VSS length=300 width=10 cox=55.4f
+.subckt access_line A B VSS length=300 width=10 cox={0.1847f*length}   ; rf_line, 55.4 fF over 300 um
 RS   A M    {0.088*length/width}                        ; Metal3 88 mohm/sq, typical, kit Magic rules ihp-sg13g2-extract.tech
 LS   M B    {2e-7*ln(8*710/width+width/2840)*length*1u}  ; mu0/(2 pi) ln(8h/w + w/4h) a metre, h = 710 um
 CA   A SA   {cox/2}
@@ -62,12 +62,10 @@ XTB4  TRIM4 T4 VDDL VSS sg13g2_buf_1
 XTB5  TRIM5 T5 VDDL VSS sg13g2_buf_1
 
 * Wire loads, estimated from the floorplan
-CWXP  XP  VSS 40f      ; quad collectors, DAC and if_amp input
-CWXN  XN  VSS 40f
-CWQP  QEP VSS 25f      ; Gm collectors to quad emitters
-CWQN  QEN VSS 25f
-CWOP  IFPI VSS 20f     ; follower to line and comparator
-CWON  IFNI VSS 20f
+CWXP  XP  VSS 10f      ; DAC and clamp taps on X; quad to if_amp is drawn
+CWXN  XN  VSS 10f
+CWOP  IFPI VSS 10f     ; stub to the comparator; outputs and IF line are drawn
+CWON  IFNI VSS 10f
 CWD0  D0 VSS 3f
 CWD1  D1 VSS 3f
 CWD2  D2 VSS 3f

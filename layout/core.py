@@ -122,14 +122,14 @@ class Block:
         print("%s: %.1f x %.1f um, %s" % (self.name, box.width(), box.height(), path))
 
 
-def npn(block, x, y, nx=1):
-    block.device("npn13G2", {"Nx": nx}, x, y)
+def npn(block, x, y, nx=1, side=1):
+    block.device("npn13G2", {"Nx": nx}, x, y, mirror=(side < 0))
 
 
-def ring_contacts(block, x, y):
-    """Contacts on the bottom side of an HBT's substrate tie."""
+def ring_contacts(block, x, y, side=1):
+    """Contacts on the emitter-side edge of an HBT's substrate tie."""
     x1, y1, x2, y2 = NPN_RING
-    block.cuts("Cont", x + x1 + 0.1, y + y1 + 0.1, x + x2 - 0.1, y + y2 - 0.1)
+    block.cuts("Cont", x + x1 + 0.1, y + side * (y1 + 0.1), x + x2 - 0.1, y + side * (y2 - 0.1))
 
 
 def um(value):
@@ -144,23 +144,26 @@ def rppd(block, w, l, x, y):
             (x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43))
 
 
-def tie_dummy(block, x, y, rail_y):
+def tie_dummy(block, x, y, rail_y, side=1):
     """Dummy HBT with collector, base and emitter on the substrate rail."""
-    block.box("Metal1", x - 2.3, NPN_C[1] + y, x, NPN_C[3] + y)
-    block.box("Metal1", x - 2.3, NPN_B[1] + y, x, NPN_B[3] + y)
-    block.box("Metal1", x - 2.3, rail_y, x - 2.0, NPN_C[3] + y)
-    block.box("Metal1", x - 0.2, NPN_B[3] + y, x + 0.2, NPN_E[1] + y + 0.1)
+    block.box("Metal1", x - 2.3, y + side * NPN_C[1], x, y + side * NPN_C[3])
+    block.box("Metal1", x - 2.3, y + side * NPN_B[1], x, y + side * NPN_B[3])
+    block.box("Metal1", x - 2.3, rail_y, x - 2.0, y + side * NPN_C[3])
+    block.box("Metal1", x - 0.2, y + side * NPN_B[3], x + 0.2, y + side * (NPN_E[1] + 0.1))
 
 
 # ----------------------------------------------------------------------------
 # HBT strips
 # ----------------------------------------------------------------------------
+# A row with side -1 is mirrored about its centre line: collectors face
+# down and bases and emitters up.
 BUS_W   = 0.6
 RAIL    = (-3.01, -2.75)              # Metal1 on the ring contacts
 COLUMNS = 18                          # 16 devices and a dummy at each end
 CENTRES = [(i - (COLUMNS - 1) / 2) * NPN_PITCH for i in range(COLUMNS)]
 TERM_X  = NPN_PITCH + 0.6              # terminations beyond the dummies
 SPAN    = (CENTRES[0] - TERM_X - 3.5, CENTRES[-1] + TERM_X + 3.5)
+DEVICES = (CENTRES[1] - 1.2, CENTRES[-2] + 1.2)   # straps of the outer devices
 
 
 def bus(block, net, y, label=True, x1=SPAN[0], x2=SPAN[1]):
@@ -169,30 +172,30 @@ def bus(block, net, y, label=True, x1=SPAN[0], x2=SPAN[1]):
         block.label("Metal3", net, x1, y - BUS_W / 2, x1 + 1.0, y + BUS_W / 2)
 
 
-def hbt(block, x, y, collector_y, base_y):
-    """One HBT with its collector strap up and base strap down to Metal3."""
-    npn(block, x, y)
-    ring_contacts(block, x, y)
-    block.box("Metal2", x - 0.55, y + 1.03, x + 0.55, collector_y + BUS_W / 2)
-    block.cuts("Via1", x - 0.5, y + 1.035, x + 0.5, y + 1.225)
+def hbt(block, x, y, collector_y, base_y, side=1):
+    """One HBT with its collector and base straps to Metal3 buses."""
+    npn(block, x, y, side=side)
+    ring_contacts(block, x, y, side)
+    block.box("Metal2", x - 0.55, y + side * 1.03, x + 0.55, collector_y + side * BUS_W / 2)
+    block.cuts("Via1", x - 0.5, y + side * 1.035, x + 0.5, y + side * 1.225)
     block.via("Metal2", "Metal3", x - 0.55, collector_y - BUS_W / 2, x + 0.55, collector_y + BUS_W / 2)
-    block.box("Metal2", x - 0.8, base_y - BUS_W / 2, x - 0.42, y - 1.03)
-    block.cuts("Via1", x - 0.705, y - 1.235, x - 0.515, y - 1.045)
+    block.box("Metal2", x - 0.8, base_y - side * BUS_W / 2, x - 0.42, y - side * 1.03)
+    block.cuts("Via1", x - 0.705, y - side * 1.235, x - 0.515, y - side * 1.045)
     block.via("Metal2", "Metal3", x - 0.8, base_y - BUS_W / 2, x - 0.42, base_y + BUS_W / 2)
 
 
-def emitter_strap(block, x, y, bottom):
-    block.box("Metal2", x + 0.42, bottom, x + 0.8, y + NPN_E[1])
+def emitter_strap(block, x, y, end, side=1):
+    block.box("Metal2", x + 0.42, end, x + 0.8, y + side * NPN_E[1])
 
 
-def row_ends(block, y, bottom):
+def row_ends(block, y, bottom, side=1):
     """Dummies at both ends, substrate rail, and its drops to a lower rail."""
     for x in (CENTRES[0], CENTRES[-1]):
-        npn(block, x, y)
-        ring_contacts(block, x, y)
-        tie_dummy(block, x, y, y + RAIL[0])
-        block.box("Metal1", x - 3.1, bottom, x - 2.1, y + RAIL[1])
-    block.box("Metal1", CENTRES[0] - 3.1, y + RAIL[0], CENTRES[-1] + 3.1, y + RAIL[1])
+        npn(block, x, y, side=side)
+        ring_contacts(block, x, y, side)
+        tie_dummy(block, x, y, y + side * RAIL[0], side)
+        block.box("Metal1", x - 3.1, bottom, x - 2.1, y + side * RAIL[1])
+    block.box("Metal1", CENTRES[0] - 3.1, y + side * RAIL[0], CENTRES[-1] + 3.1, y + side * RAIL[1])
 
 
 def termination(block, x, flip, y, signal_y, bias_y):
@@ -211,37 +214,41 @@ def termination(block, x, flip, y, signal_y, bias_y):
     block.via("Metal2", "Metal3", far - 0.5, bias_y - BUS_W / 2, far + 0.5, bias_y + BUS_W / 2)
 
 
-# Metal4 risers join the quad's two rows, three a column, mirrored about
-# the centre. The INP risers of four columns run down to the edge that
-# rf_gm abuts, where its OUTP stubs meet them; OUTN meets INN along the bus.
+# Metal4 risers join the base and emitter buses of the quad's two rows,
+# four a net, mirrored about the centre. The INP risers run down to the edge
+# that rf_gm abuts, where its OUTP stubs meet them; OUTN meets INN along the
+# bus. Riser x is a column centre and an offset between the device straps.
 RISER_W = 1.0
-RISERS  = [("INP", "OUTP", "LOP"), ("LON", "OUTN", "INN")]
-JOINS   = [3, 7, 10, 14]
+RISERS  = {"INP": ((3, -2.25), (7, -2.25)), "INN": ((3, 2.25), (7, 2.25)),
+           "LOP": ((1, -2.25), (5, -2.25)), "LON": ((1, 2.25), (5, 2.25))}
 
 
-def risers(column):
-    half = COLUMNS // 2
-    offsets = (-2.25, 0.0, 2.25) if column < half else (2.25, 0.0, -2.25)
-    nets = RISERS[min(column, COLUMNS - 1 - column) % 2]
-    return [(CENTRES[column] + offset, net) for offset, net in zip(offsets, nets)]
+def riser_x(net):
+    left = [CENTRES[column] + offset for column, offset in RISERS[net]]
+    return left + [-x for x in left]
 
 
 def join_x():
-    return [x for column in JOINS for x, net in risers(column) if net == "INP"]
+    return riser_x("INP")
 
 
 # ----------------------------------------------------------------------------
 # rf_gm
 # ----------------------------------------------------------------------------
+# VBRF runs between RFP and RFN so that each RF bus has the same neighbour.
+# OUTP and OUTN are 2 um apart to keep their coupling low.
 GM_ORDER = "PNNPPNNPPNNPPNNP"     # common centroid, both sides centred
-GM_BUS   = {"OUTN": 5.4, "OUTP": 4.4, "RFP": -4.3, "RFN": -5.3, "VBRF": -6.3}
+GM_BUS   = {"OUTN": 5.4, "OUTP": 3.4, "RFP": -4.3, "VBRF": -5.5, "RFN": -6.7}
 GM_TOP   = GM_BUS["OUTN"] + BUS_W / 2
 
 
 def rf_gm():
     block = Block("rf_gm")
     for net, y in GM_BUS.items():
-        bus(block, net, y)
+        if net.startswith("OUT"):
+            bus(block, net, y, x1=DEVICES[0], x2=DEVICES[1])
+        else:
+            bus(block, net, y)
 
     # HBT row, each with its degeneration resistor below
     for index, side in enumerate(GM_ORDER):
@@ -279,51 +286,65 @@ def rf_gm():
 # lo_quad
 # ----------------------------------------------------------------------------
 # Device per column, two rows. Each row is mirror-symmetric, so every device
-# has its centroid at the centre of the array.
-QUAD_ROWS = ["3456654334566543", "5634436556344365"]
-QUAD_NETS = {"3": ("OUTP", "LOP", "INP"), "4": ("OUTN", "LON", "INP"),
-             "5": ("OUTP", "LON", "INN"), "6": ("OUTN", "LOP", "INN")}
-QUAD_BUS  = {"OUTN": 5.4, "OUTP": 4.4, "LOP": -4.3, "LON": -5.3,
-             "INP": -6.3, "INN": -7.3}
-QUAD_BOTTOM = QUAD_BUS["INN"] - BUS_W / 2
-QUAD_STRIP  = 15.0                     # second row above the first
-QUAD_VLO    = 6.4                      # between the rows
+# has its centroid at the centre of the array. Both rows of a column share
+# one collector net, so the upper row is mirrored and the two rows meet on one
+# pair of collector buses between them. Base and emitter buses lie outside,
+# INP, LOP, LON, INN from the lower row and the reverse order from the upper
+# one, so that the P and N nets see the same neighbours and strap lengths.
+# VLO takes the gap between LOP and LON in the lower row.
+QUAD_ROWS  = ["3456654334566543", "5634436556344365"]
+QUAD_NETS  = {"3": ("OUTP", "LOP", "INP"), "4": ("OUTN", "LON", "INP"),
+              "5": ("OUTP", "LON", "INN"), "6": ("OUTN", "LOP", "INN")}
+QUAD_OUTER = [{"INP": 4.3, "LOP": 5.7, "VLO": 7.1, "LON": 8.5, "INN": 9.9},
+              {"INN": 4.3, "LON": 5.7, "LOP": 8.5, "INP": 9.9}]
+QUAD_STRIP = 8.0                       # rows with their pSD edges abutting
+QUAD_OUT   = {"OUTP": 3.0, "OUTN": 5.0}    # from the lower row, 2 um apart
+QUAD_SHIFT = QUAD_OUTER[0]["INN"] + BUS_W / 2  # cell starts at y = 0
 
 
 def lo_quad():
     block = Block("lo_quad")
-    shift = -QUAD_BOTTOM                 # cell starts at y = 0
-    rows = [shift, shift + QUAD_STRIP]
+    rows = [(QUAD_SHIFT, 1), (QUAD_SHIFT + QUAD_STRIP, -1)]
+    level = {net: [y - side * outer.get(net, 0) for (y, side), outer in zip(rows, QUAD_OUTER)]
+             for net in QUAD_OUTER[0]}
+    level.update({net: [QUAD_SHIFT + offset] * 2 for net, offset in QUAD_OUT.items()})
 
-    for row, y in enumerate(rows):
-        for net, offset in QUAD_BUS.items():
-            bus(block, net, y + offset, label=(row == 0))
+    # Buses, the X pair on to the edge that if_amp abuts
+    for net, offset in QUAD_OUT.items():
+        bus(block, net, QUAD_SHIFT + offset, x1=DEVICES[0], x2=SPAN[1])
+    for net in ("INP", "INN"):
+        for row, y in enumerate(level[net]):
+            bus(block, net, y, label=(row == 0), x1=DEVICES[0], x2=DEVICES[1])
+    for net in ("LOP", "LON"):
+        for row, y in enumerate(level[net]):
+            bus(block, net, y, label=(row == 0))
+    bus(block, "VLO", level["VLO"][0])
+
+    # HBT rows
+    for row, (y, side) in enumerate(rows):
         for index, device in enumerate(QUAD_ROWS[row]):
             x = CENTRES[index + 1]
             collector, base, emitter = QUAD_NETS[device]
-            hbt(block, x, y, y + QUAD_BUS[collector], y + QUAD_BUS[base])
-            emitter_y = y + QUAD_BUS[emitter]
-            emitter_strap(block, x, y, emitter_y - BUS_W / 2)
+            hbt(block, x, y, level[collector][row], level[base][row], side)
+            emitter_y = level[emitter][row]
+            emitter_strap(block, x, y, emitter_y - side * BUS_W / 2, side)
             block.via("Metal2", "Metal3", x + 0.42, emitter_y - BUS_W / 2, x + 0.8, emitter_y + BUS_W / 2)
-        row_ends(block, y, rows[0] + RAIL[0])
-    block.label("Metal1", "VSS", CENTRES[0] - 3.1, rows[0] + RAIL[0], CENTRES[0] - 2.1, rows[0] + RAIL[1])
+        row_ends(block, y, rows[0][0] + RAIL[0], side)
+    block.label("Metal1", "VSS", CENTRES[0] - 3.1, rows[0][0] + RAIL[0], CENTRES[0] - 2.1, rows[0][0] + RAIL[1])
 
     # Risers between the rows
-    for column in range(1, COLUMNS - 1):
-        for x, net in risers(column):
-            lower = rows[0] + QUAD_BUS[net]
-            upper = rows[1] + QUAD_BUS[net]
+    for net in RISERS:
+        lower, upper = level[net]
+        for x in riser_x(net):
             for y in (lower, upper):
                 block.via("Metal3", "Metal4", x - RISER_W / 2, y - BUS_W / 2, x + RISER_W / 2, y + BUS_W / 2)
-            if net == "INP" and column in JOINS:
-                lower = BUS_W / 2
-            block.box("Metal4", x - RISER_W / 2, lower - BUS_W / 2, x + RISER_W / 2, upper + BUS_W / 2)
+            bottom = BUS_W / 2 if net == "INP" else lower
+            block.box("Metal4", x - RISER_W / 2, bottom - BUS_W / 2, x + RISER_W / 2, upper + BUS_W / 2)
 
-    # LO terminations and the VLO bus
-    vlo = rows[0] + QUAD_VLO
-    bus(block, "VLO", vlo)
-    termination(block, CENTRES[0] - TERM_X, -1, rows[0] - 1.0, rows[0] + QUAD_BUS["LOP"], vlo)
-    termination(block, CENTRES[-1] + TERM_X, 1, rows[0] - 1.0, rows[0] + QUAD_BUS["LON"], vlo)
+    # LO terminations
+    y = rows[0][0]
+    termination(block, CENTRES[0] - TERM_X, -1, y - 1.0, level["LOP"][0], level["VLO"][0])
+    termination(block, CENTRES[-1] + TERM_X, 1, y - 1.0, level["LON"][0], level["VLO"][0])
 
     block.save()
 
@@ -426,21 +447,25 @@ def mim_top_to(block, x1, x2, y1, y2, island_x, bus_y):
 # Rows from the bottom: hv NMOS tail and sinks, bus group S1, the pair
 # (A drives CN, B drives CP), followers and collector loads, bus group S3,
 # RF and RB, bus group S4, hv PMOS bleed. INP and INN sit at the heights of
-# lo_quad's upper OUTP and OUTN buses when the two cells abut.
+# lo_quad's OUTP and OUTN buses and run on to the edge where the two cells
+# abut. In S4, INP and INN lie on either side of a track that holds FBN on
+# the left and FBP on the right, each only as long as its RF and CF need.
 AMP_ORDER   = "ABBAABBAABBAABBA"
 AMP_NMOS    = [("OUTN", SINK_W, SINK_NG), ("TAIL", TAIL_W, TAIL_NG), ("TAIL", TAIL_W, TAIL_NG),
                ("TAIL", TAIL_W, TAIL_NG), ("TAIL", TAIL_W, TAIL_NG), ("OUTP", SINK_W, SINK_NG)]
 AMP_BLEED   = "NPPNNPPN"          # INP and INN sides, common centroid
-AMP_PAIR_Y  = 16.0
-AMP_S1      = {"INN": -4.3, "INP": -5.3, "TAIL": -6.3, "OUTN": -7.3, "OUTP": -8.3, "VBT": -9.3}
-AMP_S2      = {"CN": 4.4, "CP": 5.4}
+AMP_PAIR_Y  = 19.0
+AMP_S1      = {"INN": -4.3, "INP": -6.3, "TAIL": -8.3, "VBT": -9.5, "OUTN": -10.7, "OUTP": -11.9}
+AMP_S2      = {"CN": 4.4, "CP": 7.4}
 AMP_FOLLOW  = 9.5                 # follower row above the pair
 AMP_S3      = {"FC": 13.9, "VCC": 14.9}
 AMP_RFB_Y   = 16.8
-AMP_S4      = {"VCC": 29.4, "INP": 30.4, "INN": 31.4, "FBN": 32.4, "FBP": 33.4, "VBP": 34.4}
-AMP_BLEED_Y = 36.4
-AMP_INP_RISERS = [3, 6, 11, 14]
-AMP_INN_RISERS = [4, 7, 10, 13]
+AMP_S4      = {"VCC": 29.4, "INP": 30.8, "FBN": 32.2, "FBP": 32.2, "INN": 33.6, "VBP": 35.0}
+AMP_BLEED_Y = 37.0
+AMP_BLEED_X = 35.5                # half width of the bleed row
+AMP_FB_X    = (8.0, 12.5)         # FBN and FBP, mirrored
+AMP_INP_RISERS = [6, 11]
+AMP_INN_RISERS = [7, 10]
 AMP_VCC_RISERS = [1, 16]
 
 
@@ -453,7 +478,16 @@ def if_amp():
             y = base + offset
             named = net not in ("TAIL", "CN", "CP", "FC") and not (group is AMP_S3 and net == "VCC")
             named = named and not (group is AMP_S4 and net in ("INP", "INN"))
-            bus(block, net, y, label=named)
+            if group is AMP_S1 and net in ("INP", "INN"):
+                bus(block, net, y, label=named, x2=DEVICES[1])
+            elif group is AMP_S4 and net in ("INP", "INN", "VBP"):
+                bus(block, net, y, label=named, x1=-AMP_BLEED_X, x2=AMP_BLEED_X)
+            elif net == "FBN":
+                bus(block, net, y, x1=-AMP_FB_X[1], x2=-AMP_FB_X[0])
+            elif net == "FBP":
+                bus(block, net, y, x1=AMP_FB_X[0], x2=AMP_FB_X[1])
+            else:
+                bus(block, net, y, label=named, x1=DEVICES[0], x2=DEVICES[1])
             level.setdefault(net, []).append(y)
 
     # NMOS tail and sinks, with the substrate rail and taps below
@@ -504,7 +538,8 @@ def if_amp():
     for x, low_net, high_net in ((-16.75, "VCC", "INP"), (-6.7, "FBN", "INP"),
                                  (6.7, "FBP", "INN"), (16.75, "VCC", "INN")):
         low_y = pair + (AMP_S3["VCC"] if low_net == "VCC" else AMP_S4[low_net])
-        resistor(block, RFB_W, RFB_L, x, pair + AMP_RFB_Y, low_y, pair + AMP_S4[high_net], x - 2.0, x + 2.0)
+        outer = 2.0 if x > 0 else -2.0
+        resistor(block, RFB_W, RFB_L, x, pair + AMP_RFB_Y, low_y, pair + AMP_S4[high_net], x + outer, x - outer)
         straps += [x - 2.0, x + 2.0]
 
     # Bleed PMOS, sources on a top rail with the well taps
@@ -564,7 +599,38 @@ def if_amp():
     block.save()
 
 
+# ----------------------------------------------------------------------------
+# Access lines
+# ----------------------------------------------------------------------------
+# Each pair runs straight from its two pins to its block, on Metal3 of the
+# width of the reference line. The pair is spaced so that each line sees only
+# the substrate, as its pi section assumes. The substrate tap sits well away
+# from the lines. make line-caps extracts these cells.
+LINE_W     = 10.0
+LINE_SPACE = 20.0
+LINES      = {"rf_line": (("RFP", "RFN"), 300.0),
+              "lo_line": (("LOP", "LON"), 300.0),
+              "if_line": (("IFP", "IFN"), 200.0)}
+
+
+def access_line(name):
+    block = Block(name)
+    nets, length = LINES[name]
+    for index, net in enumerate(nets):
+        y = index * (LINE_W + LINE_SPACE)
+        block.box("Metal3", 0, y, length, y + LINE_W)
+        block.label("Metal3", net, 0, y, 1.0, y + LINE_W)
+
+    tap_y = -LINE_SPACE - 1.0
+    block.device("ptap1", {"w": "10u", "l": "1u"}, 0, tap_y)
+    block.box("Metal1", 0, tap_y, 10.0, tap_y + 1.0)
+    block.label("Metal1", "VSS", 0, tap_y, 10.0, tap_y + 1.0)
+    block.save()
+
+
 if __name__ == "__main__":
     rf_gm()
     lo_quad()
     if_amp()
+    for name in LINES:
+        access_line(name)
