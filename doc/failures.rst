@@ -187,3 +187,35 @@ stacks sit at the capacitor centre.
 DRC failed TGO.e between the bleed PMOS devices and LU.a on their 35 um
 fingers. One ThickGateOx box now covers the row, and 1 um ntap strips sit
 between the devices.
+
+20 X wiring six times the estimate
+==================================
+
+The first drawn core put about 240 fF of wiring on each X node against the
+40 fF estimate, and 120 to 135 fF on each Gm collector against 25 fF. Each X
+net had two full-width Metal3 buses 0.4 um from its neighbours plus a second
+set of quad collector buses and risers, and Metal3 side coupling is about
+0.11 fF/um at that spacing. The quad's upper row is now mirrored so that both
+rows share one collector bus pair, the buses are trimmed to their devices,
+and P and N lie 0.8 to 1.4 um apart. X is now 134 to 136 fF and each Gm
+collector 74 fF, most of what is left on X being the bleed PMOS and RB
+themselves.
+
+21 Phase margin lost to if_amp wiring
+=====================================
+
+On the first drawn if_amp the phase margin fell from 86.5 to 69.8 degrees at
+tt. Removing each net group's extracted capacitance in turn showed the
+cause: CN to CP coupling (16 fF at 1 um pitch, 7.4 degrees), the outputs
+(4.6 degrees) and the tail (3.4 degrees), while X and the feedback nodes
+cost nothing. CN and CP now lie 3 um apart, VBT runs between the tail and the
+outputs, and the feedback pieces are short, which gives 80.5 degrees.
+
+22 Access lines refused as sign-off cells
+=========================================
+
+The drawn RF, LO and IF lines were first listed as cells of the core
+configuration so that their capacitance would come from its extraction, but
+signoff refuses a cell whose schematic holds no device. The lines are
+extracted by make line-caps instead, with Magic and the kit's rules, the
+same extraction style as signoff's own.
