@@ -11,20 +11,20 @@
 * IREF (100 uA) sets 0.6 V across R0, so N1 sits at Vbe + 0.6 V.
 XQD1  IREF IREF N1 VSS npn13G2 Nx=1
 XQD2  N1 N1 NR VSS npn13G2 Nx=1
-XR0   NR VSS VSS rppd w=1u l=29.05u      ; 7 kohm, 1% long for the base current of XQT
+XR0   NR VSS VSS rppd w=1u l=28.88u      ; 7 kohm, trimmed for the mirror base currents
 
 * Keep-alive stack
 * Fed from VCC, so the bias starts without IREF and holds every npn13G2
 * under 1.5 V while IREF is late or absent. Each keep-alive transistor below
 * shares its emitter with the IREF one, which takes over once IREF flows
-* because the keep-alive level sits 0.1 V (fast_hot) to 0.3 V (slow_cold)
+* because the keep-alive level sits 0.08 V (fast_hot) to 0.4 V (slow_cold)
 * lower. The level rises with VCC - 2 Vbe, which keeps the VBRF follower
-* under 1.5 V at fast_hot with IREF absent.
+* at 1.43 V at fast_hot with IREF absent.
 XRK1  VCC KEEPG VSS rppd w=1u l=50u       ; 12 kohm
 XRK2  KEEPG KEEPTOP VSS rppd w=1u l=24.7u ; cascode gate 0.4 V over KEEPTOP
 XQK1  KEEPTOP KEEPTOP KEEPMID VSS npn13G2 Nx=1
 XQK2  KEEPMID KEEPMID KEEPR VSS npn13G2 Nx=1
-XRK0  KEEPR VSS VSS rppd w=1u l=28.8u     ; R0, 65 uA at tt
+XRK0  KEEPR VSS VSS rppd w=1u l=32u       ; 68 uA at tt
 
 * ----------------------------------------------------------------------------
 * VBRF follower
@@ -44,16 +44,18 @@ XCVB  VBRF VSS cap_cmim w=30u l=30u      ; 1.35 pF, RF common mode
 * ----------------------------------------------------------------------------
 * Bleed reference VBP and DAC reference VBDAC
 * ----------------------------------------------------------------------------
-* 800 uA and XCBP let VBP follow a 20 ns supply ramp. The bleed gates couple
-* VBP to VCC, and XCBP splits that coupling so the bleed turns on with the
-* ramp instead of 20 ns after it. The hv cascode bounds the mirror Vce when
-* VBP sits near VCC at zero current.
-XQM1  MC1 N1 EM1 VSS npn13G2 Nx=1       ; 800 uA
+* The bleed gates couple VBP to VCC during a supply ramp and XCBP couples it
+* to VSS. XCBP is sized so that the bleed current follows the quad current
+* while VBRF is still rising. At 3 pF the bleed ran ahead, X rose with VCC
+* and the quad Vce reached 1.62 V at slow_cold. Without XCBP the bleed came
+* late and the if_amp pair reached 1.56 V. The hv cascode bounds the mirror
+* Vce when VBP sits near VCC at zero current.
+XQM1  MC1 N1 EM1 VSS npn13G2 Nx=1       ; 400 uA
 XQMK  MC1 KEEPMID EM1 VSS npn13G2 Nx=1
-XRM1  EM1 VSS VSS rppd w=4u l=13.7u      ; R0/8, trimmed for the Vbe at 800 uA
-XMCM  VBP KEEPG MC1 VSS sg13_hv_nmos w=80u l=0.5u ng=8
-XCBP  VBP VSS cap_cmim w=45u l=45u       ; 3 pF
-XMP1  VBP VBP VCC VCC sg13_hv_pmos w=144u l=1u ng=8   ; 0.82 of a bleed instance
+XRM1  EM1 VSS VSS rppd w=2u l=14.38u     ; R0/4, trimmed for the Vbe at 400 uA
+XMCM  VBP KEEPG MC1 VSS sg13_hv_nmos w=40u l=0.5u ng=4
+XCBP  VBP VSS cap_cmim w=30u l=30u       ; 1.35 pF
+XMP1  VBP VBP VCC VCC sg13_hv_pmos w=72u l=1u ng=4    ; 0.41 of a bleed instance
 XMP3  VBDAC VBP VCC VCC sg13_hv_pmos w=2u l=1u ng=1      ; 10 uA
 XMD   VBDAC VBDAC VSS VSS sg13_hv_nmos w=8u l=2u ng=8      ; eight DAC unit fingers
 
@@ -67,8 +69,8 @@ XRT   ET VSS VSS rppd w=2u l=26.9u
 XMCT  VBTP KEEPG MCT VSS sg13_hv_nmos w=20u l=0.5u ng=2
 XCBT  VBTP VSS cap_cmim w=20u l=20u      ; 0.6 pF, same ramp coupling split as XCBP
 XMP4  VBTP VBTP VCC VCC sg13_hv_pmos w=40u l=1u ng=2
-XMP2  VBT VBTP VCC VCC sg13_hv_pmos w=160u l=1u ng=8    ; 800 uA into the NMOS diode
-XMN1  VBT VBT VSS VSS sg13_hv_nmos w=16.8u l=1u ng=4   ; 1/5 of the if_amp tail
+XMP2  VBT VBTP VCC VCC sg13_hv_pmos w=80u l=1u ng=4     ; 400 uA into the NMOS diode
+XMN1  VBT VBT VSS VSS sg13_hv_nmos w=8.4u l=1u ng=2    ; 1/10 of the if_amp tail
 
 * ----------------------------------------------------------------------------
 * VLO replica
@@ -77,10 +79,10 @@ XMN1  VBT VBT VSS VSS sg13_hv_nmos w=16.8u l=1u ng=4   ; 1/5 of the if_amp tail
 XRV1  VCC VG VSS rppd w=1u l=7.7u        ; divider, 0.33 mA
 XRV2  VG VB VSS rppd w=1u l=10.3u
 XRV3  VB VSS VSS rppd w=1u l=20.8u
-XQR   RC VB RE VSS npn13G2 Nx=2         ; about 4 mA
-XRRE  RE VSS VSS rppd w=8u l=7.2u        ; 235 ohm
-XMC   RD VG RC VSS sg13_hv_nmos w=400u l=0.5u ng=40 ; cascode, replica Vce under 1.45 V
-XRRC  VCC RD VSS rppd w=8u l=7.29u       ; emitter resistor plus 1%, low for fast settling
+XQR   RC VB RE VSS npn13G2 Nx=1         ; about 1.8 mA
+XRRE  RE VSS VSS rppd w=4u l=7.2u        ; 470 ohm
+XMC   RD VG RC VSS sg13_hv_nmos w=200u l=0.5u ng=20 ; cascode, replica Vce under 1.45 V
+XRRC  VCC RD VSS rppd w=4u l=7.227u      ; emitter resistor plus 0.4%, trimmed for VLO at tt
 XRVO  RD VLO VSS rppd w=4u l=0.5u        ; isolation from the decoupling cap
 XCVLO VLO VSS cap_cmim w=35u l=35u       ; 1.8 pF, LO common mode
 

@@ -219,3 +219,23 @@ configuration so that their capacitance would come from its extraction, but
 signoff refuses a cell whose schematic holds no device. The lines are
 extracted by make line-caps instead, with Magic and the kit's rules, the
 same extraction style as signoff's own.
+
+23 Oversized capacitor on the bleed gate
+========================================
+
+With 3 pF on VBP the bleed ran ahead of the quad current during a 20 ns
+supply ramp, so X rose with VCC and the quad Vce reached 1.52 V at tt and
+1.62 V at slow_cold with IREF late. VLO lagging its coupling capacitors was
+taken for the cause until a sweep of the capacitor located it: 1.56 V with
+none (the if_amp pair), 1.27 V with 1.35 pF and 1.46 V with 2.2 pF at
+slow_cold. The capacitor is now 1.35 pF, and the VLO replica, VBT and VBP
+mirrors went back to lower currents, which took the supply current at tt
+from 24.9 to 22.4 mA.
+
+24 Headroom moved with the feedback capacitor
+=============================================
+
+The highest npn13G2 Vce at tt moved from 1.351 to 1.365 V in the same
+change set as the start-up bias. Runs on copies of the tree showed that the
+feedback capacitor change in if_amp (150 to 50 fF) caused it, not a
+start-up part. With the drawn access lines it is 1.348 V.
