@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/akamix.toml
 CORNER  ?= tt
+JOBS    ?= 2
 PYTHON  ?= python3
 BUILD   := build
 SHELL   := /bin/bash
@@ -92,15 +93,15 @@ bench: sar-netlist-check
 
 # The whole mixer at the LO band's ends, every corner, outside CI
 lo-band: sar-netlist-check
-	signoff sim $(CONFIG) mixer --corner tt,slow_cold,fast_hot --samples 0 \
+	signoff sim $(CONFIG) mixer --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) \
 	  --at flo=2g --at frf=2.1g --out $(BUILD)/lo_band/2g
-	signoff sim $(CONFIG) mixer --corner tt,slow_cold,fast_hot --samples 0 \
+	signoff sim $(CONFIG) mixer --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) \
 	  --at flo=9.9g --at frf=10g --out $(BUILD)/lo_band/9g9
 
 # Calibration with a 2.000 GHz LO, an exact multiple of CLK, over the ten
 # seeds at every corner, outside CI
 ripple-2g: sar-netlist-check
-	signoff sim $(CONFIG) mixer --corner tt,slow_cold,fast_hot \
+	signoff sim $(CONFIG) mixer --corner tt,slow_cold,fast_hot -j $(JOBS) \
 	  --at flo=2g --at frf=2.1g --out $(BUILD)/ripple_2g
 
 # Calibration with IREF 300 ns late, to show what the RST_N rule guards
@@ -115,7 +116,7 @@ CROSSING_BENCHES := s11 conversion stability headroom startup_vce dac_step compa
 crossings: sar-netlist-check
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	    --out $(BUILD)/crossings/$$bench | tee $(BUILD)/crossings_$$bench.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; \
