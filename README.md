@@ -8,8 +8,11 @@ of a shunt-feedback output stage. A 6-bit current DAC, a StrongARM comparator
 and a SAR search null the IF offset at start-up while the LO runs.
 
 The circuits are hand-written SPICE subcircuits simulated in ngspice 45 with
-the kit's models, and the calibration logic is SystemVerilog co-simulated in
-Icarus through ngspice's d_cosim.
+the kit's models. The Gm stage, the quad and the output stage are drawn from
+the kit's PCells, and every testbench simulates their extracted netlists. The
+calibration logic is SystemVerilog, synthesised by Yosys into the kit's
+standard cells and simulated in the transistor testbenches as that gate
+netlist.
 
 ## 1 Block diagram
 
@@ -22,9 +25,10 @@ Icarus through ngspice's d_cosim.
                                                          |
          if_amp (pair, followers, RF, RB, hv PMOS bleed) +==[line]==> IFP/IFN
                                                          |
- sar_cal (RTL) <== logic_if (stdcells) <== comparator (StrongARM, RC filter)
+ sar_cal (gates) <== logic_if (stdcells) <== comparator (StrongARM, RC filter)
 
- bias: npn mirror from IREF, Vbe replica for VLO, VBRF, VBP, VBT, VBDAC
+ bias: npn mirror from IREF with a keep-alive reference, Vbe replica for VLO,
+       VBRF, VBP, VBT, VBDAC; quad_clamp holds X near VLO during the ramp
 ```
 
 ## 2 Results
@@ -66,7 +70,16 @@ The macro pins are given in the table below. RF and LO pins are biased
 inside the macro and must be driven AC-coupled, with at most 10 pF on each
 pin, because the bias settling time (at most 200 ns after both supplies reach
 90%) is set by VLO and VBRF charging those capacitors. RST_N may rise 200 ns
-after both supplies reach 90%, with the LO running.
+after both supplies reach 90% and IREF flows, with the LO running.
+
+The bias starts from a keep-alive reference before IREF flows, so that no
+npn13G2 sees more than 1.5 V, but the trim step and the offset on that bias
+are not the final ones. A calibration started before IREF flows therefore
+lands on a code that is wrong once IREF flows, and must be repeated by a new
+RST_N rising edge. In the run `make iref-late` (tt, IREF from 300 ns, commit
+@@IREFCOMMIT@@) the search ran on the keep-alive bias with a trim step of
+0.72 mV instead of 1.10 mV and an offset before trim of 5.1 mV instead of
+3.4 mV.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -89,31 +102,49 @@ Two commands do all the set-up and checking:
 
 | Command | What it does |
 |---|---|
-| `make mixer` | compiles the SAR RTL and runs the whole mixer at tt: start-up, calibration, code sweep and a 6 GHz tone; prints gain and offsets |
-| `make test` | the CI test: unit tests of the measurement script, then `signoff run signoff/akamix.toml` |
+| `make mixer` | runs the whole mixer at tt: start-up, calibration, code sweep and a 6 GHz tone; prints gain and offsets |
+| `make test` | the CI test: the SAR netlist check, unit tests of the measurement script, the drawn core, then `signoff run` on signoff/core.toml and signoff/akamix.toml |
 
-`make bench B=NAME [CORNER=slow_cold]` runs one bench at one corner.
+The targets in the next table are longer runs made outside CI, whose results
+are recorded in doc/design_review.rst.
+
+| Target | Run |
+|---|---|
+| `make bench B=NAME [CORNER=slow_cold]` | one bench at one corner |
+| `make lo-band` | the mixer with the LO at 2.000 and 9.9 GHz at every corner |
+| `make ripple-2g` | the mixer with a 2.000 GHz LO over ten seeds at every corner |
+| `make startup-slow` | the start-up bench with a 20 us supply ramp at every corner |
+| `make crossings` | each block's shortest bench at the corner crossings |
+| `make iref-late` | the mixer with IREF 300 ns late |
+| `make sar-netlist` | regenerates cells/sar_cal.spice from rtl/sar_cal.sv |
+| `make line-caps` | extracts the drawn access lines' capacitance |
+| `make core-png` | redraws doc/core.png from the drawn core |
 
 ## 5 Required tools
 
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. |
-| ngspice 45 with d_cosim and `ivlng.so` | all benches |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | the SAR RTL in co-simulation |
-| IHP SG13G2 kit under `$PDK_ROOT` | device models and standard cells |
-| python3 | the IF measurement script and its tests |
+| ngspice 45 | all benches |
+| Yosys with read_slang | the SAR gate netlist |
+| Icarus Verilog 13 (`iverilog`) | compiles the SAR RTL |
+| KLayout Python module in `$PYTHON_EXE` | draws the core from the kit's PCells |
+| Magic | the access-line extraction (`make line-caps`); signoff runs its own |
+| IHP SG13G2 kit under `$PDK_ROOT` | device models, PCells, standard cells, DRC and LVS decks |
+| python3 | the measurement script, the netlist writer and their tests |
 
 ## 6 Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a block; `akamix.spice` is the top level with access lines and wire loads |
-| benches/ | ngspice decks, the board around the macro and the measurement script |
+| cells/ | one subcircuit a block; `akamix.spice` is the top level with access lines and wire loads; `sar_cal.spice` is generated |
+| benches/ | ngspice decks, the board around the macro, the measurement script and the crossings configuration |
 | rtl/ | SAR logic |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement script, own test decks in tests/cases/ |
-| doc/ | design review and design failures |
+| flow/ | synthesis of the SAR into kit cells and the netlist writer |
+| layout/ | the drawing script of the core and its picture |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | tests of the measurement script and the netlist writer, own test decks in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review, design failures and the picture of the drawn core |
 
-The real-number model (model/), the drawn core (layout/) and the logic flow
-(flow/) are not built yet and stand in `signoff/pending`.
+The real-number model (model/), the OpenROAD flow of the SAR and the SAR's
+own benches are not built yet and stand in `signoff/pending`.
