@@ -239,3 +239,18 @@ The highest npn13G2 Vce at tt moved from 1.351 to 1.365 V in the same
 change set as the start-up bias. Runs on copies of the tree showed that the
 feedback capacitor change in if_amp (150 to 50 fF) caused it, not a
 start-up part. With the drawn access lines it is 1.348 V.
+
+25 LO feedthrough from one-sided emitter buses
+==============================================
+
+On the extracted core the ripple at the comparator input with a 2.000 GHz LO
+was 2.56 mV half peak-to-peak with no mismatch, against 0.035 mV on the
+schematic, and the mixer's offset before trim was 3.35 mV. In lo_quad each
+emitter bus lay next to one LO bus in both rows, so INP coupled 17.9 fF to
+LOP and 7.8 fF to LON, and INN the reverse, and the quad chopped that LO
+current into a ripple at twice the LO. Equalising those capacitors in a copy
+of the extracted netlist gave 0.17 mV. The first fix, swapping the upper
+row's LO tracks with VLO between them, gave 0.36 mV, because lo_quad INP
+still carried 2.5 fF more than INN, which shows at the LO itself. Lengthening
+the INN risers and rf_gm's OUTP straps so that the two collector nets match
+(77.5 and 77.7 fF) gave 0.14 mV at every corner and an offset of -0.14 mV.

@@ -215,12 +215,16 @@ def termination(block, x, flip, y, signal_y, bias_y):
 
 
 # Metal4 risers join the base and emitter buses of the quad's two rows,
-# four a net, mirrored about the centre. The INP risers run down to the edge
-# that rf_gm abuts, where its OUTP stubs meet them; OUTN meets INN along the
-# bus. Riser x is a column centre and an offset between the device straps.
+# four a net, mirrored about the centre, and two for VLO over the dummies.
+# The INP risers run down to the edge that rf_gm abuts, where its OUTP stubs
+# meet them; OUTN meets INN along the bus. The INN risers run on up to the
+# top edge, so that both emitter nets cross every LO bus equally often and
+# carry the same riser capacitance. Riser x is a column centre and an offset
+# between the device straps.
 RISER_W = 1.0
 RISERS  = {"INP": ((3, -2.25), (7, -2.25)), "INN": ((3, 2.25), (7, 2.25)),
-           "LOP": ((1, -2.25), (5, -2.25)), "LON": ((1, 2.25), (5, 2.25))}
+           "LOP": ((1, -2.25), (5, -2.25)), "LON": ((1, 2.25), (5, 2.25)),
+           "VLO": ((0, 0.0),)}
 
 
 def riser_x(net):
@@ -236,7 +240,10 @@ def join_x():
 # rf_gm
 # ----------------------------------------------------------------------------
 # VBRF runs between RFP and RFN so that each RF bus has the same neighbour.
-# OUTP and OUTN are 2 um apart to keep their coupling low.
+# OUTP and OUTN are 2 um apart to keep their coupling low. The OUTP collector
+# straps go on under OUTN to the top edge, as long as the OUTN straps, because
+# a capacitance difference between the Gm collectors lets the quad chop their
+# swing at twice the LO into a ripple at the LO.
 GM_ORDER = "PNNPPNNPPNNPPNNP"     # common centroid, both sides centred
 GM_BUS   = {"OUTN": 5.4, "OUTP": 3.4, "RFP": -4.3, "VBRF": -5.5, "RFN": -6.7}
 GM_TOP   = GM_BUS["OUTN"] + BUS_W / 2
@@ -254,6 +261,8 @@ def rf_gm():
     for index, side in enumerate(GM_ORDER):
         x = CENTRES[index + 1]
         hbt(block, x, 0, GM_BUS["OUT" + side], GM_BUS["RF" + side])
+        if side == "P":
+            block.box("Metal2", x - 0.55, GM_BUS["OUTP"], x + 0.55, GM_TOP)   # strap to OUTN length
         low, high = rppd(block, RE_W, RE_L, x - 1.0, -12.0)
         emitter_strap(block, x, 0, high[1])
         block.cuts("Via1", x + 0.515, high[1] + 0.055, x + 0.705, high[3] - 0.055)
@@ -289,14 +298,19 @@ def rf_gm():
 # has its centroid at the centre of the array. Both rows of a column share
 # one collector net, so the upper row is mirrored and the two rows meet on one
 # pair of collector buses between them. Base and emitter buses lie outside,
-# INP, LOP, LON, INN from the lower row and the reverse order from the upper
-# one, so that the P and N nets see the same neighbours and strap lengths.
-# VLO takes the gap between LOP and LON in the lower row.
+# INP, LOP, VLO, LON, INN from the lower row and INN, LOP, VLO, LON, INP from
+# the upper one. Each emitter bus is inner in one row and outer in the other,
+# and lies next to LOP in one row and next to LON in the other, so that the
+# LO couples into INP and INN alike from both LO sides. An emitter bus that
+# lies beside one LO side only picks up the LO, and the quad chops it into a
+# ripple at twice the LO. VLO lies between LOP and LON in both rows. LON is
+# the outer LO bus in both rows and carries about 7 fF more than LOP, which
+# does not reach the IF.
 QUAD_ROWS  = ["3456654334566543", "5634436556344365"]
 QUAD_NETS  = {"3": ("OUTP", "LOP", "INP"), "4": ("OUTN", "LON", "INP"),
               "5": ("OUTP", "LON", "INN"), "6": ("OUTN", "LOP", "INN")}
 QUAD_OUTER = [{"INP": 4.3, "LOP": 5.7, "VLO": 7.1, "LON": 8.5, "INN": 9.9},
-              {"INN": 4.3, "LON": 5.7, "LOP": 8.5, "INP": 9.9}]
+              {"INN": 4.3, "LOP": 5.7, "VLO": 7.1, "LON": 8.5, "INP": 9.9}]
 QUAD_STRIP = 8.0                       # rows with their pSD edges abutting
 QUAD_OUT   = {"OUTP": 3.0, "OUTN": 5.0}    # from the lower row, 2 um apart
 QUAD_SHIFT = QUAD_OUTER[0]["INN"] + BUS_W / 2  # cell starts at y = 0
@@ -318,7 +332,8 @@ def lo_quad():
     for net in ("LOP", "LON"):
         for row, y in enumerate(level[net]):
             bus(block, net, y, label=(row == 0))
-    bus(block, "VLO", level["VLO"][0])
+    for row, y in enumerate(level["VLO"]):
+        bus(block, "VLO", y, label=(row == 0))
 
     # HBT rows
     for row, (y, side) in enumerate(rows):
@@ -339,7 +354,8 @@ def lo_quad():
             for y in (lower, upper):
                 block.via("Metal3", "Metal4", x - RISER_W / 2, y - BUS_W / 2, x + RISER_W / 2, y + BUS_W / 2)
             bottom = BUS_W / 2 if net == "INP" else lower
-            block.box("Metal4", x - RISER_W / 2, bottom - BUS_W / 2, x + RISER_W / 2, upper + BUS_W / 2)
+            top = level["INP"][1] if net == "INN" else upper
+            block.box("Metal4", x - RISER_W / 2, bottom - BUS_W / 2, x + RISER_W / 2, top + BUS_W / 2)
 
     # LO terminations
     y = rows[0][0]
