@@ -12,7 +12,11 @@ comparator testbench
 * center is the differential input the comparator sees, swing is the
 * peak-to-peak differential step that alternates around it at each falling
 * clock edge. The search runs with swing=0.
-.param vcm=1.78 center=0 swing=0
+*
+* The input common mode is the IF output common mode, which moves with the
+* supply: 1.49 V at slow_cold, 1.78 V at tt and 2.05 V at fast_hot. The line
+* through those three points stands in for it.
+.param vcm={1.78 + 1.7*(vdd - 3.3)} center=0 swing=0
 
 * ---- Supplies --------------------------------------------------------------
 
@@ -44,17 +48,26 @@ COUT   out 0 10f
 
 .control
 * ---- Offset search
-* Two clock edges per trial at a fixed input. OUT is read in the second
-* reset phase, so the trial also checks that the decision is held.
+* Bisection over +-20 mV in a fixed 12 steps, 10 uV at the end. Each trial
+* holds one input for two decisions and reads OUT in the second reset
+* phase, so the trial also checks that the decision is held. The source
+* voltage is read back at the second decision, and a trial that applied
+* another input than it meant fails the run.
 let low = -20e-3
 let high = 20e-3
 let trial = 0
-while trial < 14
+let misapplied = 0
+while trial < 12
   let middle = (low + high)/2
   alterparam center = $&middle
   alterparam swing = 0
   reset
   tran 5p 8.8n
+  let applied_wave = v(inp_source) - v(inn_source)
+  meas tran applied find applied_wave at=5n
+  if abs(applied - middle) > 1e-6
+    let misapplied = misapplied + 1
+  end
   meas tran decision find v(out) at=8.75n
   if decision > v(vddl)[0]/2
     let high = middle
@@ -63,57 +76,81 @@ while trial < 14
   end
   let trial = trial + 1
 end
+if misapplied > 0
+  echo "Error: $&misapplied search trials applied another input than they meant"
+end
 let offset = (low + high)/2
+if abs(offset) > 19.9e-3
+  echo "Error: the offset lies outside the +-20 mV search range"
+end
 let offset_mv = offset*1e3
 echo "offset_mv = $&offset_mv"
+set offset_value = $&offset
 
 * ---- Decisions at 0.5 mV beyond the offset
 * Rising clock edges at 1, 9 and 17 ns see 0.5 mV below the offset, those
-* at 5, 13 and 21 ns 0.5 mV above it, so OUT toggles at every edge.
+* at 5, 13 and 21 ns 0.5 mV above it, so OUT toggles at every edge and
+* each decision starts from the opposite one.
 alterparam center = $&offset
 alterparam swing = 1e-3
 reset
 tran 2p 25n
 let level = v(vddl)[0]
 let threshold = level/2
+let settled_high = 0.9*level
+let settled_low = 0.1*level
 set logic_level = $&level
+let applied_wave = v(inp_source) - v(inn_source)
+let filtered_wave = v(xdut.inpf) - v(xdut.innf)
 
-* Each decision is read at the falling clock edge, 2 ns after it starts,
-* and timed to the 50% crossing of OUT while all decisions so far are
-* right, so OUT has to move. The decision at 1 ns starts from the
-* operating point and is not read, so the one at 5 ns is not timed.
+* Each decision is read at the falling clock edge and timed from the
+* rising clock edge to OUT settled at 90% or 10% of VDDL. The decision at
+* 1 ns starts from the operating point and the one at 5 ns from that, so
+* the four from 9 ns on are timed, two of each polarity. The filtered
+* input at each timed edge, less the applied input, is the kickback left
+* from the previous decision.
 let wrong = 0
+let misapplied = 0
 let slowest = 0
+let kickback = 0
 let expected = 1
 let edge = 1
 while edge < 6
   let edge_time = 1e-9 + 4e-9*edge
   let window = edge_time - 0.5e-9
   let sample_time = edge_time + 2e-9
+  let intended = $offset_value + (expected - 0.5)*1e-3
+  meas tran applied find applied_wave at=$&edge_time
+  if abs(applied - intended) > 1e-6
+    let misapplied = misapplied + 1
+  end
   meas tran sampled find v(out) at=$&sample_time
   if abs(sampled/level - expected) > 0.1
     let wrong = wrong + 1
   end
-  if wrong = 0
-    if edge > 1
-      if expected > 0.5
-        meas tran delay trig v(clk) val=$&threshold td=$&window rise=1 targ v(out) val=$&threshold td=$&window rise=1
-      else
-        meas tran delay trig v(clk) val=$&threshold td=$&window rise=1 targ v(out) val=$&threshold td=$&window fall=1
-      end
-      let slowest = max(slowest, delay)
+  if edge > 1
+    meas tran filtered find filtered_wave at=$&edge_time
+    let kickback = max(kickback, abs(filtered - applied))
+    if expected > 0.5
+      meas tran delay trig v(clk) val=$&threshold td=$&window rise=1 targ v(out) val=$&settled_high td=$&window rise=1
+    else
+      meas tran delay trig v(clk) val=$&threshold td=$&window rise=1 targ v(out) val=$&settled_low td=$&window fall=1
     end
+    let slowest = max(slowest, delay)
   end
   let expected = 1 - expected
   let edge = edge + 1
 end
+if misapplied > 0
+  echo "Error: $&misapplied decisions saw another input than was meant"
+end
+if wrong > 0
+  echo "Error: $&wrong of 5 decisions at 0.5 mV from the offset were wrong"
+end
 let decision_ns = slowest*1e9
 echo "decision_ns = $&decision_ns"
-let correct = 0
-if wrong = 0
-  let correct = 1
-end
-echo "correct = $&correct"
+let kickback_mv = kickback*1e3
+echo "kickback_mv = $&kickback_mv"
 
 * Four whole clock periods, after start-up
 let supply = -i(vcc) - i(vddl)

@@ -30,7 +30,7 @@ ROV5  OVR5 HIGH 1k
 .include $ROOT/cells/akamix.spice
 .include $ROOT/cells/sar_cal.spice
 
-.options method=gear reltol=1e-3 xtrtol=7
+.options method=gear reltol=1e-3 xtrtol=7 klu
 .control
 set noaskquit
 set wr_singlescale

@@ -26,7 +26,7 @@ ROV5  OVR5 HIGH 1k
 .include $ROOT/cells/akamix.spice
 .include $ROOT/cells/sar_cal.spice
 
-.options method=gear reltol=1e-3 xtrtol=7
+.options method=gear reltol=1e-3 xtrtol=7 klu
 .control
 set noaskquit
 save v(vcc) v(iref) v(xdut.qep) v(xdut.qen) v(xdut.xp) v(xdut.xn) v(xdut.vbrf) v(xdut.vlo) v(xdut.ifpi) v(xdut.ifni) v(xdut.xgm.ep1) v(xdut.xgm.ep2) v(xdut.xgm.ep3) v(xdut.xgm.ep4) v(xdut.xgm.ep5) v(xdut.xgm.ep6) v(xdut.xgm.ep7) v(xdut.xgm.ep8) v(xdut.xgm.en1) v(xdut.xgm.en2) v(xdut.xgm.en3) v(xdut.xgm.en4) v(xdut.xgm.en5) v(xdut.xgm.en6) v(xdut.xgm.en7) v(xdut.xgm.en8) v(xdut.xamp.cn) v(xdut.xamp.cp) v(xdut.xamp.fc) v(xdut.xamp.tail) v(xdut.xbias.n1) v(xdut.xbias.nr) v(xdut.xbias.vbc) v(xdut.xbias.esv) v(xdut.xbias.mc1) v(xdut.xbias.em1) v(xdut.xbias.mct) v(xdut.xbias.et) v(xdut.xbias.rc) v(xdut.xbias.re) v(xdut.xbias.keeptop) v(xdut.xbias.keepmid) v(xdut.xbias.keepr) v(xdut.xbias.lobase) v(xdut.xbias.lomid) v(xdut.xbias.loref)

@@ -1,8 +1,10 @@
 * landing: calibration against an offset injected at X, stopped after DONE
 * ----------------------------------------------------------------------------
 * The mixer's start-up and calibration timeline without the code sweep and
-* the RF tone. A bench current from X+ to X- stands for an offset of
-* inject_lsb trim steps (one step moves 2 x 1.25 uA between the sides). The
+* the RF tone. A bench current from X- to X+ stands for an offset of
+* inject_lsb trim steps at the IF output. A step moves about 1.25 uA of unit
+* current from one side to the other; the runs at 1.25 uA a step gave 0.95
+* to 0.98 of the meant offset over the corners, so 1.29 uA is used. The
 * offset at code 31.5 is read while RST_N holds the code at 32 with the
 * half-unit sink on, and the residual at the landed code after DONE.
 * ----------------------------------------------------------------------------
@@ -41,13 +43,13 @@ CTR5  TRIM5 0 5f
 CDN   DONE  0 5f
 
 * Injected offset
-IINJ  xdut.xp xdut.xn {inject_lsb*1.25u}
+IINJ  xdut.xn xdut.xp {inject_lsb*1.29u}
 
 .include $ROOT/benches/board.spice
 .include $ROOT/cells/akamix.spice
 .include $ROOT/cells/sar_cal.spice
 
-.options method=gear reltol=1e-3 xtrtol=7
+.options method=gear reltol=1e-3 xtrtol=7 klu
 .control
 set noaskquit
 set wr_singlescale

@@ -31,7 +31,7 @@ CLN   LONI VSS 10p
 
 XDUT  IREF VCC VDDL 0 startup_core
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .control
 set noaskquit
 save all @iref[current]

@@ -7,15 +7,23 @@
 
 * ---- Input filter ----------------------------------------------------------
 
-XRFP    INP   INPF  VSS  rppd         w=1u    l=2.6u              ; 0.75 kohm with the heads
-XRFN    INN   INNF  VSS  rppd         w=1u    l=2.6u              ; matches XRFP
-XCFP    INPF  VSS        cap_cmim     w=15u   l=15u               ; 0.34 pF, twice the input gate
-XCFN    INNF  VSS        cap_cmim     w=15u   l=15u               ; matches XCFP
+* The evaluation edge pulls some 0.2 mA of common-mode current through
+* each resistor while the latch decides, so a resistor mismatch turns into
+* offset. Drawn 6 um wide instead of 1 um, they cut that term from about
+* 3 mV to 1.2 mV sigma at fast_hot.
+*
+* With the clock low the input pair still adds about 140 fF a side, so the
+* capacitor is 0.24 pF and the time constant in reset stays at 0.28 ns,
+* which the trim step needs to settle within the reset phase.
+XRFP    INP   INPF  VSS  rppd         w=6u    l=16.8u             ; 0.74 kohm with the heads
+XRFN    INN   INNF  VSS  rppd         w=6u    l=16.8u             ; matches XRFP
+XCFP    INPF  VSS        cap_cmim     w=12.6u l=12.6u             ; 0.24 pF, 0.38 pF with the gates in reset
+XCFN    INNF  VSS        cap_cmim     w=12.6u l=12.6u             ; matches XCFP
 
 * ---- Clock buffers ---------------------------------------------------------
 
 XCLKINV CLKB  CLK   VDDL VSS  sg13g2_inv_2                        ; light load on the logic clock
-XCLKBUF CLKL  CLKB  VDDL VSS  sg13g2_inv_4                        ; drives 16 um of hv gate
+XCLKBUF CLKL  CLKB  VDDL VSS  sg13g2_inv_4                        ; drives 22 um of hv gate
 
 * ---- Clock up-shifter ------------------------------------------------------
 
@@ -25,36 +33,46 @@ XMSHP1  SHB   SH    VCC  VCC  sg13_hv_pmos w=0.5u  l=0.45u ng=1    ; weak so the
 XMSHP2  SH    SHB   VCC  VCC  sg13_hv_pmos w=0.5u  l=0.45u ng=1    ; matches XMSHP1
 
 * CLKH must rise as soon as SHB starts to fall, so its driver is skewed to
-* a high threshold. The reset edge comes about 0.8 ns after CLK falls.
-XMCKN   CLKH  SHB   VSS  VSS  sg13_hv_nmos w=0.5u  l=0.45u ng=1    ; weak, reset edge only
-XMCKP   CLKH  SHB   VCC  VCC  sg13_hv_pmos w=3u    l=0.45u ng=1    ; drives the four reset gates
+* a high threshold. The reset edge comes about 0.6 ns after CLK falls.
+XMCKN   CLKH  SHB   VSS  VSS  sg13_hv_nmos w=1.5u  l=0.45u ng=1    ; reset edge only, a quarter of XMCKP
+XMCKP   CLKH  SHB   VCC  VCC  sg13_hv_pmos w=6u    l=0.45u ng=2    ; drives 12 um of reset gate
 
 * ---- StrongARM latch -------------------------------------------------------
 
 * The tail follows the 1.2 V clock, so it turns on about 0.2 ns before the
 * resets release. The input channels form while XP and XN are still held,
 * which keeps those nodes close to VCC.
-XMTAIL  TAIL  CLKL  VSS  VSS  sg13_hv_nmos w=8u    l=0.45u ng=2    ; 0.35 mA at 1.14 V gate
-XMINP   XP    INPF  TAIL VSS  sg13_hv_nmos w=24u   l=1.5u  ng=4    ; 36 um2, 1.2 mV Vt sigma
-XMINN   XN    INNF  TAIL VSS  sg13_hv_nmos w=24u   l=1.5u  ng=4    ; matches XMINP
+*
+* The pair runs at a low overdrive, so it integrates a gain of about 8
+* before the latch NMOS turn on. The tail is sized for that gain at
+* fast_hot, where the overdrive is highest, and a 1.7 ns decision at
+* slow_cold.
+XMTAIL  TAIL  CLKL  VSS  VSS  sg13_hv_nmos w=14u   l=0.45u ng=2    ; sets the fast_hot overdrive
+XMINP   XP    INPF  TAIL VSS  sg13_hv_nmos w=80u   l=1.5u  ng=8    ; 120 um2, 0.64 mV Vt sigma
+XMINN   XN    INNF  TAIL VSS  sg13_hv_nmos w=80u   l=1.5u  ng=8    ; matches XMINP
 
-XMLNP   OUTM  OUTP  XP   VSS  sg13_hv_nmos w=4u    l=0.6u  ng=1    ; 2.4 um2, long against dL mismatch
-XMLNN   OUTP  OUTM  XN   VSS  sg13_hv_nmos w=4u    l=0.6u  ng=1    ; matches XMLNP
-XMLPP   OUTM  OUTP  VCC  VCC  sg13_hv_pmos w=2u    l=0.45u ng=1    ; acts after the NMOS, small
-XMLPN   OUTP  OUTM  VCC  VCC  sg13_hv_pmos w=2u    l=0.45u ng=1    ; matches XMLPP
+XMLNP   OUTM  OUTP  XP   VSS  sg13_hv_nmos w=12u   l=0.6u  ng=2    ; 7.2 um2, 2.6 mV Vt sigma
+XMLNN   OUTP  OUTM  XN   VSS  sg13_hv_nmos w=12u   l=0.6u  ng=2    ; matches XMLNP
+XMLPP   OUTM  OUTP  VCC  VCC  sg13_hv_pmos w=6u    l=0.6u  ng=2    ; 3.6 um2, long against dL mismatch
+XMLPN   OUTP  OUTM  VCC  VCC  sg13_hv_pmos w=6u    l=0.6u  ng=2    ; matches XMLPP
 
 * ---- Reset and equalizer ---------------------------------------------------
 
-XMRSOP  OUTM  CLKH  VCC  VCC  sg13_hv_pmos w=1u    l=0.45u ng=1    ; charges OUTM within the reset phase
-XMRSON  OUTP  CLKH  VCC  VCC  sg13_hv_pmos w=1u    l=0.45u ng=1    ; matches XMRSOP
-XMRSXP  XP    CLKH  VCC  VCC  sg13_hv_pmos w=1u    l=0.45u ng=1    ; also clamps XP while the tail starts
-XMRSXN  XN    CLKH  VCC  VCC  sg13_hv_pmos w=1u    l=0.45u ng=1    ; matches XMRSXP
+* The reset phase lasts about 1.3 ns after the late reset edge. Both sides
+* must be back at VCC well before the next evaluation, or the last decision
+* is remembered. Wider reset devices inject more channel charge at release,
+* so they are no wider than that needs.
+XMRSOP  OUTM  CLKH  VCC  VCC  sg13_hv_pmos w=2u    l=0.45u ng=1    ; charges OUTM within the reset phase
+XMRSON  OUTP  CLKH  VCC  VCC  sg13_hv_pmos w=2u    l=0.45u ng=1    ; matches XMRSOP
+XMRSXP  XP    CLKH  VCC  VCC  sg13_hv_pmos w=4u    l=0.45u ng=1    ; XP, TAIL and the pair channel
+XMRSXN  XN    CLKH  VCC  VCC  sg13_hv_pmos w=4u    l=0.45u ng=1    ; matches XMRSXP
 
 * XP and XN start the reset from the previous decision on different paths.
 * Shorting them while they recharge keeps the kickback into the filter
-* common mode, so the last decision shifts the next threshold by less
-* than 0.1 mV.
-XMEQX   XP    SHB   XN   VSS  sg13_hv_nmos w=4u    l=0.45u ng=1    ; strong at the low start of reset
+* common mode, so the last decision moves the next threshold by less than
+* 0.2 mV. An odd finger count keeps its drain and source alike, because an
+* even one loads XP and XN unequally and gave several mV of offset.
+XMEQX   XP    SHB   XN   VSS  sg13_hv_nmos w=10u   l=0.45u ng=1    ; 4 um left 0.75 mV at fast_hot
 
 * ---- Output inverters ------------------------------------------------------
 

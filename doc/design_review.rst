@@ -140,12 +140,167 @@ BENCH --corner tt`` (with ten fixed mismatch seeds where it says so) and
      - startup row (mixer.settle_ns) at every corner in ``run``: 49 to
        60 ns.
 
-2 Open points from the runs
-===========================
+2 Review of the first landing
+=============================
 
-The comparator offset, not the SAR, sets the post-calibration residual. Its
-block bench gives 2.3 to 3.3 mV sigma, over the 2 mV target, because the kit
-also draws each device's length. The residual stays within 6.9 mV over ten
-seeds a corner, and the landed code differs from the code of least IF offset
-by up to two codes in the seeds, which the nominal cal_landing row does not
-judge.
+The first landing was read and rerun on a clean clone, and the runs at other
+LO frequencies, drives and loads added nine findings. Section 1 keeps the
+figures of the first landing's sign-off run. The table below gives the
+fixes and the figures now, which come from the CI run @@CIRUN@@ (``ci``) on
+the extracted core, from ``sim`` runs named in the row, or from the make
+targets of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - L1
+     - The co-simulated SAR missed input changes in 8 of 33 mixer runs, so
+       their offsets, trim step and code error were measured at wrong codes.
+     - serious
+     - d_cosim cannot abandon a time step, so a rejected analog step lost
+       an output that Icarus had already made (failure note 11). The SAR
+       is now its synthesised gate netlist of kit cells, simulated as XSPICE
+       primitives of each cell's function, which roll back with the solver.
+       The mixer testbench forces its codes from PWL sources with no stop,
+       alter or resume (failure note 12), and the measurement reads the
+       code on the TRIM pins at every sample of every window and fails a
+       run whose window holds another code.
+     - every mixer run of ``ci`` (33) and of the make targets: @@L1@@; unit
+       tests of the measurement with a bit stuck in a window and a moved
+       landed code.
+   * - L2
+     - code_error was taken against the best of five swept codes.
+     - serious
+     - The best code is the one of least residual over all 64 codes, from
+       the line fitted to the forced codes.
+     - unit tests with landings six codes below and above the best code;
+       cal_landing in ``ci``: @@L2@@.
+   * - L3
+     - Comparator offset 2.3 to 3.3 mV sigma set the residual.
+     - serious
+     - @@L3FIX@@
+     - own rows cmp_offset (30 samples, sigma, at most 2 mV) and
+       cmp_decision (at most 2 ns) at every corner in ``ci``: @@L3@@.
+   * - L4
+     - Start-up headroom: the quad reached 2.29 V during the ramp and the
+       mirror npn 3.41 V with IREF late.
+     - serious
+     - A keep-alive reference fed from VCC starts the bias without IREF,
+       hv NMOS cascodes bound the mirror npns, a stiffer VLO replica with
+       an npn follower charges the LO coupling capacitors, the bleed gate
+       capacitor is 1.35 pF (failure note 23) and a clamp holds X near
+       VLO.
+     - own rows vce_ramp, vce_late_iref and vce_no_iref at every corner in
+       ``ci``: @@L4@@. ``make startup-slow`` (20 us ramp): 1.03 to 1.43 V,
+       every case met (section 4).
+   * - L5
+     - The mixer aborted at fast_hot as the LO started, at LO frequencies
+       other than 5.9 GHz.
+     - serious
+     - Not reproduced with the gate netlist; the runs at both band ends
+       finish at every corner. A 9.9 GHz run takes up to 7 min, so the
+       bench's time-out is 15 min.
+     - ``make lo-band``, six runs, none aborted (section 4).
+   * - L6
+     - Gain at 1 GHz IF 1.0 to 1.4 dB under the gain at 100 MHz.
+     - moderate
+     - The feedback capacitor is 50 fF (pole near 7 GHz) instead of 150 fF.
+       The extra LO ripple it passes at 5.9 GHz is small next to the
+       comparator filter.
+     - own row if_band (conversion.if_band_db within 1 dB) at every corner
+       in ``ci``: @@L6@@.
+   * - L7
+     - if_amp held two 0 V loop probes.
+     - moderate
+     - The feedback nodes are ports of if_amp, joined to the outputs in
+       cells/akamix.spice; the probes are in the stability testbench.
+     - LVS of the drawn if_amp in ``ci`` (signoff/core.toml); phase margin
+       86.5 degrees before and after on the schematic (``sim`` at tt),
+       @@L7@@ on the extracted core.
+   * - L8
+     - cells/sar_cal.spice found the Icarus image by a path counted from
+       the run folder.
+     - moderate
+     - The SAR is a gate netlist with no file to find, so ``signoff sim
+       ... --out DIR`` works for every deck.
+     - every run of this work used ``--out``.
+   * - L9
+     - Stray tokens on one headroom Vce line, the group list copied in
+       startup_vce.
+     - minor
+     - One list, benches/vce_groups.spice, included by both, covering every
+       npn13G2 (39 groups).
+     - headroom at every corner in ``ci``: @@L9@@.
+
+3 Review of the second work order
+=================================
+
+A review of the plan and of the work order for this landing added five
+findings, given below as W1 to W5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - W1
+     - The startup row could not fail: settling was judged against each
+       node's value at 158 ns from 18 ns, and VBP, VBT and VBDAC were not
+       watched.
+     - serious
+     - The quiet bias phase lasts 210 ns from 90 % supply (the LO starts at
+       230 ns), every bias node is watched (VBRF, VLO, X, VBT, VBP, VBDAC),
+       and the measurement fails when its window is not longer than the
+       200 ns limit.
+     - startup row in ``ci``: @@W1@@; unit tests with a node still moving
+       at the window's end and with a window shorter than the limit.
+   * - W2
+     - With IREF late a calibration ran on a dead bias and landed at 0 or
+       63.
+     - serious
+     - The bias now starts on its keep-alive reference, and the README
+       states that RST_N must rise after IREF flows, because the search on
+       the keep-alive bias has a trim step of 0.72 mV instead of 1.10 mV.
+     - ``make iref-late`` (section 4).
+   * - W3
+     - A 2 GHz ripple gate taken at the decision instant measures the LO
+       start phase.
+     - serious
+     - Own row ripple_2g on half the peak-to-peak of the filtered comparator
+       input over ten whole LO periods, ten seeds at every corner, against
+       8 mV less three comparator sigmas, half a step and the DAC step error
+       (1.2 mV).
+     - ripple_2g in ``ci``: @@W3@@. Unmet, in signoff/pending with the
+       attempts of failure note 26.
+   * - W4
+     - CI's CPU time would exceed 180 core-minutes.
+     - serious
+     - Landing runs as a calibration-only deck, the 2 GHz ripple as a 16 ns
+       deck, long cases as make targets, three forced codes in the mixer
+       instead of five, faults on the start-up deck and LVS.
+     - CPU time of ``ci``: @@W4@@.
+   * - W5
+     - No fault showed the model's fit following a changed block.
+     - serious
+     - Two of the five faults are built: a wrong-bus strap in the drawn
+       if_amp that LVS catches, and a start-up follower removed from the
+       bias that vce_ramp catches. The model faults come with the model.
+     - fault runs of ``ci``: @@W5@@. The other three are in signoff/pending.
+
+4 Runs outside CI
+=================
+
+The make targets below are too long for CI. Each line names the target, the
+commit it ran on and its figures.
+
+@@RUNS@@

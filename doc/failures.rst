@@ -122,9 +122,9 @@ so it stays a make target for runs outside CI.
 With the gate netlist in place the new window check still failed at tt:
 window 4 held code 31 where 32 was forced. The log showed that the stop at
 298 ns had never been met, so every later alter took effect one window late.
-The testbench now forces a fixed set of codes (9, 22, 32, 43 and 54) from PWL
-sources and needs no stop, alter or resume. The best code comes from the
-line fitted to those five windows over all 64 codes.
+The testbench now forces a fixed set of codes (9, 32 and 54, which move
+every bit) from PWL sources and needs no stop, alter or resume. The best code
+comes from the line fitted to those windows over all 64 codes.
 
 13 Flip-flop output delay of the gate model
 ===========================================
@@ -254,3 +254,44 @@ row's LO tracks with VLO between them, gave 0.36 mV, because lo_quad INP
 still carried 2.5 fF more than INN, which shows at the LO itself. Lengthening
 the INN risers and rf_gm's OUTP straps so that the two collector nets match
 (77.5 and 77.7 fF) gave 0.14 mV at every corner and an offset of -0.14 mV.
+
+26 LO ripple at a 2.000 GHz LO over its budget
+==============================================
+
+The own row ripple_2g bounds half the peak-to-peak of the filtered
+comparator input with a 2.000 GHz LO at 1.2 mV, which is what the 8 mV
+residual budget leaves after three comparator sigmas, half a trim step and
+the DAC step error. Each attempt below is the ripple testbench at tt over the
+ten seeds, with the largest value.
+
+1. Feedback capacitors at 50 fF, schematic: 0.94 to 5.05 mV, nine seeds
+   over. The seeds do not follow the offset before trim, so the quad's
+   duty-cycle mismatch is not the only source.
+2. Gm degeneration resistors of four times the area: 1.22 to 5.13 mV, no
+   better, so the resistors' mismatch is not the source.
+3. A second RC section in the comparator filter (0.5 kohm and 0.5 pF before
+   the existing 0.75 kohm and 0.34 pF): 0.26 to 1.12 mV, met, but the DAC
+   step error 2 ns after a 16 mV step rose to 1.5 mV at tt and 2.6 mV at
+   slow_cold against 0.25 mV. Two sections sized for the same settling as
+   the single one (0.6/2.4 um and 18/11 um) gave 3.47 mV with 0.14 mV of
+   step error, and 2.51 mV with 0.34 mV, so the filter trades ripple
+   against the 2 ns settling one for one.
+4. On the drawn core the ripple with no mismatch was 2.56 mV from one-sided
+   LO coupling in lo_quad (note 25). With that fixed it is 0.14 mV with no
+   mismatch and 1.80 to 8.53 mV over the seeds.
+
+The ripple left comes from mismatch in the switching core, which the quad
+chops at the LO rate, and the comparator filter cannot take more of it
+without breaking the settling of the search. The row stays unmet and
+listed, with the worst figure of the CI run given in the README.
+
+27 Extracted core slows the mixer run
+=====================================
+
+On the extracted core one mixer run at tt took 3 min 41 s of CPU against
+2 min 7 s on the schematic, with the same number of time points, so each
+point cost more: the wiring capacitances add off-diagonal terms to the
+matrix. At that rate the 33 mixer runs alone would take about two thirds of
+CI's 180 core-minutes. The decks without a noise analysis now select ngspice's
+KLU solver, which took the same run to 2 min 45 s with the gain within
+0.003 dB and the offsets within 0.01 mV.
