@@ -295,3 +295,14 @@ matrix. At that rate the 33 mixer runs alone would take about two thirds of
 CI's 180 core-minutes. The decks without a noise analysis now select ngspice's
 KLU solver, which took the same run to 2 min 45 s with the gain within
 0.003 dB and the offsets within 0.01 mV.
+
+28 Gm emitters not probeable on the extracted core
+==================================================
+
+With the layout keys on, the headroom and start-up testbenches stopped with
+'RHS invalid' on v(xdut.xgm.ep1) and the other Gm emitter nodes. The
+extracted netlist carries the schematic's names only where LVS maps a net
+uniquely, and the sixteen emitter nets of rf_gm are interchangeable, so they
+came out as generated names. layout/core.py now puts a text label (no pin
+shape) EP1 to EP8 and EN1 to EN8 on each emitter strap, and both
+testbenches run on the extracted core.

@@ -103,6 +103,12 @@ class Block:
         self.top.shapes(self.layout.layer(number, 25)).insert(
             pya.DText(text, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
+    def net_name(self, metal, text, x, y):
+        """Text alone, no pin shape: names an inner net for probes."""
+        number, _ = LAYER[metal]
+        self.top.shapes(self.layout.layer(number, 25)).insert(
+            pya.DText(text, pya.DTrans(x, y)))
+
     def device(self, pcell, params, x, y, rotation=0, mirror=False):
         key = (pcell, tuple(sorted(params.items())))
         if key not in self.variants:
@@ -257,7 +263,10 @@ def rf_gm():
         else:
             bus(block, net, y)
 
-    # HBT row, each with its degeneration resistor below
+    # HBT row, each with its degeneration resistor below. The emitters are
+    # named EP1..EP8 and EN1..EN8 as in the schematic, so that the start-up
+    # and headroom testbenches can probe them on the extracted netlist.
+    count = {"P": 0, "N": 0}
     for index, side in enumerate(GM_ORDER):
         x = CENTRES[index + 1]
         hbt(block, x, 0, GM_BUS["OUT" + side], GM_BUS["RF" + side])
@@ -265,6 +274,8 @@ def rf_gm():
             block.box("Metal2", x - 0.55, GM_BUS["OUTP"], x + 0.55, GM_TOP)   # strap to OUTN length
         low, high = rppd(block, RE_W, RE_L, x - 1.0, -12.0)
         emitter_strap(block, x, 0, high[1])
+        count[side] += 1
+        block.net_name("Metal2", "E%s%d" % (side, count[side]), x + 0.61, (high[1] + NPN_E[1]) / 2)
         block.cuts("Via1", x + 0.515, high[1] + 0.055, x + 0.705, high[3] - 0.055)
         block.box("Metal1", low[0], -13.9, low[2], low[3])
 
