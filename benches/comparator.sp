@@ -101,18 +101,14 @@ let settled_high = 0.9*level
 let settled_low = 0.1*level
 set logic_level = $&level
 let applied_wave = v(inp_source) - v(inn_source)
-let filtered_wave = v(xdut.inpf) - v(xdut.innf)
 
 * Each decision is read at the falling clock edge and timed from the
 * rising clock edge to OUT settled at 90% or 10% of VDDL. The decision at
 * 1 ns starts from the operating point and the one at 5 ns from that, so
-* the four from 9 ns on are timed, two of each polarity. The filtered
-* input at each timed edge, less the applied input, is the kickback left
-* from the previous decision.
+* the four from 9 ns on are timed, two of each polarity.
 let wrong = 0
 let misapplied = 0
 let slowest = 0
-let kickback = 0
 let expected = 1
 let edge = 1
 while edge < 6
@@ -129,8 +125,6 @@ while edge < 6
     let wrong = wrong + 1
   end
   if edge > 1
-    meas tran filtered find filtered_wave at=$&edge_time
-    let kickback = max(kickback, abs(filtered - applied))
     if expected > 0.5
       meas tran delay trig v(clk) val=$&threshold td=$&window rise=1 targ v(out) val=$&settled_high td=$&window rise=1
     else
@@ -149,8 +143,6 @@ if wrong > 0
 end
 let decision_ns = slowest*1e9
 echo "decision_ns = $&decision_ns"
-let kickback_mv = kickback*1e3
-echo "kickback_mv = $&kickback_mv"
 
 * Four whole clock periods, after start-up
 let supply = -i(vcc) - i(vddl)

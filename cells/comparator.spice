@@ -9,8 +9,8 @@
 
 * The evaluation edge pulls some 0.2 mA of common-mode current through
 * each resistor while the latch decides, so a resistor mismatch turns into
-* offset. Drawn 6 um wide instead of 1 um, they cut that term from about
-* 3 mV to 1.2 mV sigma at fast_hot.
+* offset. Drawn 6 um wide instead of 1 um, they cut that term about 2.5
+* times at fast_hot.
 *
 * With the clock low the input pair still adds about 140 fF a side, so the
 * capacitor is 0.24 pF and the time constant in reset stays at 0.28 ns,
@@ -33,7 +33,7 @@ XMSHP1  SHB   SH    VCC  VCC  sg13_hv_pmos w=0.5u  l=0.45u ng=1    ; weak so the
 XMSHP2  SH    SHB   VCC  VCC  sg13_hv_pmos w=0.5u  l=0.45u ng=1    ; matches XMSHP1
 
 * CLKH must rise as soon as SHB starts to fall, so its driver is skewed to
-* a high threshold. The reset edge comes about 0.6 ns after CLK falls.
+* a high threshold. The reset edge comes 0.6 to 1.1 ns after CLK falls.
 XMCKN   CLKH  SHB   VSS  VSS  sg13_hv_nmos w=1.5u  l=0.45u ng=1    ; reset edge only, a quarter of XMCKP
 XMCKP   CLKH  SHB   VCC  VCC  sg13_hv_pmos w=6u    l=0.45u ng=2    ; drives 12 um of reset gate
 
@@ -45,7 +45,7 @@ XMCKP   CLKH  SHB   VCC  VCC  sg13_hv_pmos w=6u    l=0.45u ng=2    ; drives 12 u
 *
 * The pair runs at a low overdrive, so it integrates a gain of about 8
 * before the latch NMOS turn on. The tail is sized for that gain at
-* fast_hot, where the overdrive is highest, and a 1.7 ns decision at
+* fast_hot, where the overdrive is highest, and a 1.8 ns decision at
 * slow_cold.
 XMTAIL  TAIL  CLKL  VSS  VSS  sg13_hv_nmos w=14u   l=0.45u ng=2    ; sets the fast_hot overdrive
 XMINP   XP    INPF  TAIL VSS  sg13_hv_nmos w=80u   l=1.5u  ng=8    ; 120 um2, 0.64 mV Vt sigma
@@ -58,7 +58,7 @@ XMLPN   OUTP  OUTM  VCC  VCC  sg13_hv_pmos w=6u    l=0.6u  ng=2    ; matches XML
 
 * ---- Reset and equalizer ---------------------------------------------------
 
-* The reset phase lasts about 1.3 ns after the late reset edge. Both sides
+* The reset phase lasts 0.9 to 1.4 ns after the late reset edge. Both sides
 * must be back at VCC well before the next evaluation, or the last decision
 * is remembered. Wider reset devices inject more channel charge at release,
 * so they are no wider than that needs.

@@ -270,7 +270,7 @@ ten seeds, with the largest value.
 2. Gm degeneration resistors of four times the area: 1.22 to 5.13 mV, no
    better, so the resistors' mismatch is not the source.
 3. A second RC section in the comparator filter (0.5 kohm and 0.5 pF before
-   the existing 0.75 kohm and 0.34 pF): 0.26 to 1.12 mV, met, but the DAC
+   the then 0.75 kohm and 0.34 pF): 0.26 to 1.12 mV, met, but the DAC
    step error 2 ns after a 16 mV step rose to 1.5 mV at tt and 2.6 mV at
    slow_cold against 0.25 mV. Two sections sized for the same settling as
    the single one (0.6/2.4 um and 18/11 um) gave 3.47 mV with 0.14 mV of
@@ -306,3 +306,27 @@ uniquely, and the sixteen emitter nets of rf_gm are interchangeable, so they
 came out as generated names. layout/core.py now puts a text label (no pin
 shape) EP1 to EP8 and EN1 to EN8 on each emitter strap, and both
 testbenches run on the extracted core.
+
+29 Filter resistor mismatch set the comparator offset
+=====================================================
+
+The comparator's offset was 2.3 to 3.3 mV sigma. Runs with groups of
+devices matched in turn showed that the largest term came from the input
+filter: when the tail turns on, about 0.2 mA of common-mode current flows
+through each 0.75 kohm filter resistor just as the latch decides, so their
+mismatch became 3.1 mV sigma of offset at fast_hot. The resistors are now
+6 um wide at the same value (1.2 mV), the input pair is 80 um by 1.5 um, and
+the latch devices are larger, which gives 1.19 to 1.66 mV sigma over the
+corners.
+
+30 Side effects of the larger comparator
+========================================
+
+Three fixes followed the larger devices. The equalizer with two fingers
+loaded XP and XN unequally through drain and source and built in 4 to
+10 mV of offset, so it has one finger. The 1 um reset devices did not bring
+XP, XN and the outputs back to VCC before the next decision, so decisions at
+0.5 mV came out wrong, and they are now 4 um and 2 um. The larger pair's
+gate raised the filter time constant to 0.36 ns and the DAC step error at
+slow_cold to 0.49 mV, so the filter capacitor is 0.24 pF, which restores
+0.29 ns and 0.21 mV.
