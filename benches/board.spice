@@ -17,8 +17,17 @@ CRFP  RFCP RFP {c_couple}
 CRFN  RFCN RFN {c_couple}
 
 * LO, 50 ohm a side, antiphase
-VLOP  LOSP 0 sin(0 {alo} {flo} {t_lo})
-VLON  LOSN 0 sin(0 {-alo} {flo} {t_lo})
+* The generator's amplitude rises over t_soft as a raised cosine. A sine
+* that starts at full slope stopped fast_hot mixer runs with 'timestep too
+* small' just before the LO started. The sine sources stay plain SIN sources
+* so that a deck can alter their frequency.
+.param t_soft=2n
+VLOP  LOSA 0 sin(0 {alo} {flo} {t_lo})
+VLON  LOSB 0 sin(0 {-alo} {flo} {t_lo})
+BLOP  LOSP 0 V = v(LOSA) * (time < {t_lo} ? 0 : (time < {t_lo + t_soft} ?
++     0.5 - 0.5 * cos(pi * (time - {t_lo}) / {t_soft}) : 1))
+BLON  LOSN 0 V = v(LOSB) * (time < {t_lo} ? 0 : (time < {t_lo + t_soft} ?
++     0.5 - 0.5 * cos(pi * (time - {t_lo}) / {t_soft}) : 1))
 RLOP  LOSP LOCP 50
 RLON  LOSN LOCN 50
 CLOP  LOCP LOP {c_couple}

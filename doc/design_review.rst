@@ -184,7 +184,11 @@ targets of section 4.
    * - L3
      - Comparator offset 2.3 to 3.3 mV sigma set the residual.
      - serious
-     - @@L3FIX@@
+     - Filter resistors 6 um wide (their mismatch under the evaluation
+       current was the largest term), input pair 80 um by 1.5 um, larger
+       latch and reset devices, a one-finger equalizer and a 0.24 pF filter
+       capacitor that keeps the 0.29 ns time constant (failure notes 29,
+       30).
      - own rows cmp_offset (30 samples, sigma, at most 2 mV) and
        cmp_decision (at most 2 ns) at every corner in ``ci``: @@L3@@.
    * - L4
@@ -203,10 +207,12 @@ targets of section 4.
      - The mixer aborted at fast_hot as the LO started, at LO frequencies
        other than 5.9 GHz.
      - serious
-     - Not reproduced with the gate netlist; the runs at both band ends
-       finish at every corner. A 9.9 GHz run takes up to 7 min, so the
-       bench's time-out is 15 min.
-     - ``make lo-band``, six runs, none aborted (section 4).
+     - The LO generator's amplitude rises over 2 ns as a raised cosine
+       (failure note 31), after two fast_hot seeds stopped at 5.9 GHz in
+       the first CI run on the extracted core. A 9.9 GHz run takes up to
+       7 min, so the bench's time-out is 15 min.
+     - every mixer run of ``ci``; ``make lo-band`` before the soft start,
+       six runs, none aborted (section 4).
    * - L6
      - Gain at 1 GHz IF 1.0 to 1.4 dB under the gain at 100 MHz.
      - moderate
@@ -303,4 +309,126 @@ findings, given below as W1 to W5.
 The make targets below are too long for CI. Each line names the target, the
 commit it ran on and its figures.
 
-@@RUNS@@
+4.1 LO band ends
+----------------
+
+``make lo-band`` on commit a4a57b9, with the first drawn core and the
+comparator still being sized. Every run finished; none aborted. The two runs
+at 9.9 GHz at tt and slow_cold took about 7 min each and were repeated with
+the bench's time-out raised from 6 to 15 min.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO
+     - Corner
+     - Gain
+     - Offset after calibration
+     - Code error
+   * - 2.000 GHz
+     - tt, slow_cold, fast_hot
+     - 9.35, 10.02, 8.58 dB
+     - -0.05, 1.11, -0.09 mV
+     - 0, 1, 0
+   * - 9.9 GHz
+     - tt, slow_cold, fast_hot
+     - 8.87, 9.56, 8.09 dB
+     - 0.45, -0.20, 0.03 mV
+     - 1, 0, 0
+
+4.2 Calibration with a 2.000 GHz LO
+-----------------------------------
+
+``make ripple-2g`` at tt only, ten seeds, on commit 1608cc2 with the final
+comparator cell: offset after calibration -2.0 to +1.0 mV, code error 0 to
+2, offset before trim -14.5 to +12.6 mV, at the one LO start phase of the
+testbench. The ripple at the comparator input was 3.6 to 16.9 mV peak to
+peak. slow_cold and fast_hot were not run for lack of time.
+
+4.3 Slow supply ramp
+--------------------
+
+``make startup-slow`` (20 us ramp) on the bias of commit a4a57b9, with the
+core as schematics. Highest npn13G2 Vce with IREF on time, 300 ns late and
+absent: 1.03, 1.23, 1.23 V at tt, 1.12, 1.20, 1.20 V at slow_cold and 1.34,
+1.43, 1.43 V at fast_hot. Every run converged.
+
+4.4 Crossings
+-------------
+
+``make crossings`` ran each block's shortest testbench once with no mismatch
+at four crossings: cold_high (ss, -40 C, 3.465 V, passives wcs), hot_low
+(ff, 85 C, 3.135 V, passives bcs), slow_passives (ff MOS, hbt bcs, res and
+cap wcs, 3.3 V, 27 C) and fast_passives (ss MOS, hbt wcs, res and cap bcs).
+The runs were on commit b0e99a4, headroom and startup_vce on 1608cc2 after
+the emitter names were drawn, and the comparator on d1dc27e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - cold_high
+     - hot_low
+     - slow_passives
+     - fast_passives
+   * - S11, worst (dB)
+     - -19.4
+     - -18.1
+     - -19.6
+     - -18.4
+   * - Gain at 6 GHz (dB)
+     - 9.88
+     - 8.36
+     - 9.93
+     - 8.26
+   * - Flatness, 10 less 2 GHz (dB)
+     - -0.53
+     - -0.60
+     - -0.54
+     - -0.61
+   * - 1 GHz IF less 100 MHz (dB)
+     - -0.23
+     - -0.12
+     - -0.23
+     - -0.11
+   * - Phase margin (deg)
+     - 80.1
+     - 80.6
+     - 81.0
+     - 78.5
+   * - Highest Vce, LO 0 dBm, RF -8 dBm (V)
+     - 1.45
+     - 1.26
+     - 1.32
+     - 1.36
+   * - Highest Vce in the 20 ns ramp, IREF on time (V)
+     - 1.32
+     - 1.27
+     - 1.23
+     - 1.39
+   * - DAC step error at the decision (mV)
+     - 0.19
+     - 0.06
+     - 0.20
+     - 0.06
+   * - Comparator decision (ns)
+     - 1.33
+     - 1.46
+     - 1.12
+     - fails
+
+Every figure holds its limit but the comparator's at fast_passives, where 3
+of its 5 decisions at 0.5 mV from the offset came out wrong. That case is
+listed as crossings in signoff/pending. The trim DAC bench gave a unit
+current of 1.20 to 1.23 uA and a range of 151 to 155 uA at the four
+crossings, and the logic_if bench a clock delay of 0.07 to 0.11 ns; neither
+has a limit of its own.
+
+4.5 IREF late
+-------------
+
+``make iref-late`` on commit d1dc27e (IREF from 300 ns, after the
+calibration): the search ran on the keep-alive bias with a trim step of
+0.73 mV instead of 1.10 mV, 16.2 mA of supply current and a gain of
+8.42 dB, and landed on the best code of that bias. The README states the
+RST_N rule that follows.

@@ -330,3 +330,13 @@ XP, XN and the outputs back to VCC before the next decision, so decisions at
 gate raised the filter time constant to 0.36 ns and the DAC step error at
 slow_cold to 0.49 mV, so the filter capacitor is 0.24 pF, which restores
 0.29 ns and 0.21 mV.
+
+31 LO start stopped fast_hot mixer runs
+=======================================
+
+The first whole CI run on the extracted core stopped two of the 33 mixer
+runs (fast_hot seeds 8 and 10) with 'timestep too small' at 229.98 ns, just
+before the LO started at 230 ns, in the VLO start-up follower and in a Gm
+HBT. The LO generator switched from zero to a sine at full slope. It now
+rises over 2 ns as a raised cosine, and the eleven fast_hot runs of the mixer
+all finished.

@@ -77,9 +77,10 @@ npn13G2 sees more than 1.5 V, but the trim step and the offset on that bias
 are not the final ones. A calibration started before IREF flows therefore
 lands on a code that is wrong once IREF flows, and must be repeated by a new
 RST_N rising edge. In the run `make iref-late` (tt, IREF from 300 ns, commit
-@@IREFCOMMIT@@) the search ran on the keep-alive bias with a trim step of
-0.72 mV instead of 1.10 mV and an offset before trim of 5.1 mV instead of
-3.4 mV.
+d1dc27e) the search ran on the keep-alive bias with a trim step of 0.73 mV
+instead of 1.10 mV and 16.2 mA of supply current instead of 22.4 mA. A code
+landed n steps from mid-scale on that bias is then off by about 0.37 n mV
+once IREF flows, 7 mV for a code 20 steps out.
 
 | Pin | Direction | Function |
 |---|---|---|
