@@ -13,7 +13,10 @@ severity, the fix in the design, and the test or run that covers it with its
 status. Figures are at the typical corner on the schematic unless stated, and
 name the run that made them: ``sim`` is ``signoff sim signoff/akamix.toml
 BENCH --corner tt`` (with ten fixed mismatch seeds where it says so) and
-``run`` is the whole ``signoff run signoff/akamix.toml``.
+``run`` is the whole ``signoff run signoff/akamix.toml``. The figures in
+this table are those of the first landing. Rows R1 to R3, which it lists as
+open, are carried on in sections 2 and 3: R1 as W3 and the ripple_2g row, R2
+as L4, and R3 as the landing_offsets row, now met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +149,7 @@ BENCH --corner tt`` (with ten fixed mismatch seeds where it says so) and
 The first landing was read and rerun on a clean clone, and the runs at other
 LO frequencies, drives and loads added nine findings. Section 1 keeps the
 figures of the first landing's sign-off run. The table below gives the
-fixes and the figures now, which come from the CI run @@CIRUN@@ (``ci``) on
+fixes and the figures now, which come from the CI run on commit a61dd4c (``ci``) on
 the extracted core, from ``sim`` runs named in the row, or from the make
 targets of section 4.
 
@@ -171,7 +174,8 @@ targets of section 4.
        alter or resume (failure note 12), and the measurement reads the
        code on the TRIM pins at every sample of every window and fails a
        run whose window holds another code.
-     - every mixer run of ``ci`` (33) and of the make targets: @@L1@@; unit
+     - every mixer run of ``ci`` (33) and of the make targets: 33 of 33 runs gave figures, none with a window
+       holding another code; unit
        tests of the measurement with a bit stuck in a window and a moved
        landed code.
    * - L2
@@ -180,7 +184,8 @@ targets of section 4.
      - The best code is the one of least residual over all 64 codes, from
        the line fitted to the forced codes.
      - unit tests with landings six codes below and above the best code;
-       cal_landing in ``ci``: @@L2@@.
+       cal_landing in ``ci``: 0 or 1 code at every corner; with mismatch, 0 to 2
+       codes over the seeds.
    * - L3
      - Comparator offset 2.3 to 3.3 mV sigma set the residual.
      - serious
@@ -190,7 +195,8 @@ targets of section 4.
        capacitor that keeps the 0.29 ns time constant (failure notes 29,
        30).
      - own rows cmp_offset (30 samples, sigma, at most 2 mV) and
-       cmp_decision (at most 2 ns) at every corner in ``ci``: @@L3@@.
+       cmp_decision (at most 2 ns) at every corner in ``ci``: sigma 1.42, 1.19 and 1.66 mV at tt, slow_cold and
+       fast_hot, decision within 1.80 ns.
    * - L4
      - Start-up headroom: the quad reached 2.29 V during the ramp and the
        mirror npn 3.41 V with IREF late.
@@ -201,7 +207,7 @@ targets of section 4.
        capacitor is 1.35 pF (failure note 23) and a clamp holds X near
        VLO.
      - own rows vce_ramp, vce_late_iref and vce_no_iref at every corner in
-       ``ci``: @@L4@@. ``make startup-slow`` (20 us ramp): 1.03 to 1.43 V,
+       ``ci``: worst 1.34, 1.45 and 1.45 V, all at fast_hot. ``make startup-slow`` (20 us ramp): 1.03 to 1.43 V,
        every case met (section 4).
    * - L5
      - The mixer aborted at fast_hot as the LO started, at LO frequencies
@@ -220,7 +226,7 @@ targets of section 4.
        The extra LO ripple it passes at 5.9 GHz is small next to the
        comparator filter.
      - own row if_band (conversion.if_band_db within 1 dB) at every corner
-       in ``ci``: @@L6@@.
+       in ``ci``: -0.12 to -0.24 dB.
    * - L7
      - if_amp held two 0 V loop probes.
      - moderate
@@ -228,7 +234,7 @@ targets of section 4.
        cells/akamix.spice; the probes are in the stability testbench.
      - LVS of the drawn if_amp in ``ci`` (signoff/core.toml); phase margin
        86.5 degrees before and after on the schematic (``sim`` at tt),
-       @@L7@@ on the extracted core.
+       80.1 to 80.5 degrees on the extracted core.
    * - L8
      - cells/sar_cal.spice found the Icarus image by a path counted from
        the run folder.
@@ -242,7 +248,7 @@ targets of section 4.
      - minor
      - One list, benches/vce_groups.spice, included by both, covering every
        npn13G2 (39 groups).
-     - headroom at every corner in ``ci``: @@L9@@.
+     - headroom at every corner in ``ci``: worst 1.45 V at slow_cold.
 
 3 Review of the second work order
 =================================
@@ -268,7 +274,7 @@ findings, given below as W1 to W5.
        230 ns), every bias node is watched (VBRF, VLO, X, VBT, VBP, VBDAC),
        and the measurement fails when its window is not longer than the
        200 ns limit.
-     - startup row in ``ci``: @@W1@@; unit tests with a node still moving
+     - startup row in ``ci``: 32.1 to 33.6 ns against 200 ns, window 210 ns; unit tests with a node still moving
        at the window's end and with a window shorter than the limit.
    * - W2
      - With IREF late a calibration ran on a dead bias and landed at 0 or
@@ -286,7 +292,8 @@ findings, given below as W1 to W5.
        input over ten whole LO periods, ten seeds at every corner, against
        8 mV less three comparator sigmas, half a step and the DAC step error
        (1.2 mV).
-     - ripple_2g in ``ci``: @@W3@@. Unmet, in signoff/pending with the
+     - ripple_2g in ``ci``: 1.53 to 8.49 mV over 29 of the 30 runs (one stopped in its
+       operating point). Unmet, in signoff/pending with the
        attempts of failure note 26.
    * - W4
      - CI's CPU time would exceed 180 core-minutes.
@@ -294,14 +301,15 @@ findings, given below as W1 to W5.
      - Landing runs as a calibration-only deck, the 2 GHz ripple as a 16 ns
        deck, long cases as make targets, three forced codes in the mixer
        instead of five, faults on the start-up deck and LVS.
-     - CPU time of ``ci``: @@W4@@.
+     - CPU time of ``ci``: 170.9 core-minutes, 22 min 14 s on 8 cores.
    * - W5
      - No fault showed the model's fit following a changed block.
      - serious
      - Two of the five faults are built: a wrong-bus strap in the drawn
        if_amp that LVS catches, and a start-up follower removed from the
        bias that vce_ramp catches. The model faults come with the model.
-     - fault runs of ``ci``: @@W5@@. The other three are in signoff/pending.
+     - fault runs of ``ci``: the start-up fault caught by vce_ramp, the layout fault
+       by LVS. The other three are in signoff/pending.
 
 4 Runs outside CI
 =================

@@ -33,36 +33,83 @@ netlist.
 
 ## 2 Results
 
-The table gives the figures of the whole sign-off run, `signoff run
-signoff/akamix.toml` as `make test` calls it, on the schematic at tt
-(3.3 V, 27 C) and at the worst of tt, slow_cold (ss, 3.135 V, -40 C) and
-fast_hot (ff, 3.465 V, 85 C). Offsets cover ten fixed mismatch seeds at each
-corner. Rows marked unmet stand in `signoff/pending` with their reasons.
+The figures below come from the CI run of `.ci/run` on commit a61dd4c in a
+fresh clone with an empty HOME (`make test`, which runs `signoff run` on
+signoff/core.toml and signoff/akamix.toml). The later commits change only
+the documents. Every testbench simulates the extracted netlists of rf_gm,
+lo_quad and if_amp (C only) with the other blocks as schematics, which is
+why signoff writes 'met on the schematic'. The corners are tt (3.3 V, 27 C),
+slow_cold (ss, 3.135 V, -40 C, passives and HBT wcs) and fast_hot (ff,
+3.465 V, 85 C, passives and HBT bcs). Rows with samples cover ten fixed
+mismatch seeds a corner (30 for the comparator). The table gives each row,
+its limit, the worst figure and where it fell, and the range over the runs.
 
-| Figure | Limit | tt | Worst | Status |
+| Row | Limit | Worst | Range | Status |
 |---|---|---|---|---|
-| Gain after calibration, 6 GHz (mixer.gain_db) | >= 6 dB | 9.48 dB | 8.67 dB, fast_hot | met |
-| Conversion gain, 6 GHz (conversion.gain_6g_db) | >= 6 dB | 9.51 dB | 8.72 dB, fast_hot | met |
-| Gain at 10 GHz less gain at 2 GHz (conversion.flatness_db) | +-2.5 dB | -0.17 dB | -0.18 dB, fast_hot | met |
-| RF S11, 2 to 10 GHz (s11.s11_max_db) | <= -10 dB | -18.8 dB | -18.0 dB, fast_hot | met |
-| Offset before trim (mixer.offset_pre_mv) | +-31 mV | 0.00 mV | 12.1 mV, slow_cold seed 8 | met |
-| Offset after calibration (mixer.offset_post_mv) | +-8 mV | 0.56 mV | -6.9 mV, fast_hot seed 4 | met |
-| Landing error (mixer.code_error) | <= 1 code | 1 | 1 | met |
-| Supply current, VCC and VDDL (mixer.supply_ma) | <= 28 mA | 21.8 mA | | met |
-| Highest npn13G2 Vce, LO 0 dBm, RF -8 dBm (headroom.vce_max_v) | <= 1.5 V | 1.35 V | 1.48 V, slow_cold | met |
-| if_amp phase margin (stability.phase_margin_deg) | >= 45 deg | 86 deg | 83 deg, slow_cold | met |
-| Bias settling after 90% supply (mixer.settle_ns) | <= 200 ns | 54 ns | 60 ns, slow_cold | met |
-| Trim step (mixer.lsb_mv), own row | >= 0.984 mV | 1.11 mV | 1.00 mV, fast_hot | met |
-| DAC step error at the next decision (dac_step.error_mv), own row | <= 0.25 mV | 0.10 mV | 0.24 mV, slow_cold | met |
-| Vce during the supply ramp (startup_vce.vce_ramp_v), own row | <= 1.5 V | 2.10 V | 2.29 V, slow_cold | unmet |
-| Vce with IREF 300 ns late (startup_vce.vce_late_iref_v), own row | <= 1.5 V | 3.29 V | 3.41 V, fast_hot | unmet |
-| SAR co-simulation landing, +13.5 and -19.5 LSB (sar_cosim), own rows | codes 45 and 12 | 45 and 12 | | met |
+| Whole macro converts a 6 GHz tone after start-up calibration, typical | at least 6 dB | 9.16 dB, tt | 9.16 | met on the schematic |
+| Whole macro converts a 6 GHz tone after start-up calibration, every corner | at least 6 dB | 8.37 dB, fast_hot | 8.37 to 9.86 | met on the schematic |
+| Conversion gain at 6 GHz RF, 100 MHz IF, 0 dBm LO | at least 6 dB | 8.39 dB, fast_hot | 8.39 to 9.88 | met on the schematic |
+| Gain at 10 GHz less gain at 2 GHz | at least -2.5, at most 2.5 dB | -0.605 dB, fast_hot | -0.605 to -0.522 | met on the schematic |
+| RF port S11, worst from 2 to 10 GHz | at most -10 dB | -18.1 dB, fast_hot | -19.9 to -18.1 | met on the schematic |
+| Differential IF DC offset after calibration, every corner and mismatch seed | at least -8, at most 8 mV | -2.36 mV, fast_hot sample 9 | -2.36 to 1.86 | met on the schematic |
+| Differential IF DC offset before trim, within the trim range | at least -31, at most 31 mV | -15.5 mV, fast_hot sample 5 | -15.5 to 12.9 | met on the schematic |
+| Calibrated code against the best code, six decisions at 250 MHz | at most 1 codes | 1 codes, slow_cold | 0 to 1 | met on the schematic |
+| Current from both supplies, typical | at most 28 mA | 22.4 mA, tt | 22.4 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage, LO 0 dBm and RF -8 dBm | at most 1.5 V | 1.45 V, slow_cold | 1.33 to 1.45 | met on the schematic |
+| Model gain at 6 GHz less transistor gain at 6 GHz | at least -0.5, at most 0.5 dB | | | not measured |
+| Phase margin of the shunt-feedback output stage loop | at least 45 deg | 80.1 deg, slow_cold | 80.1 to 80.5 | met on the schematic |
+| Bias settled within 1% after the supplies reach 90% | at most 200 ns | 33.6 ns, slow_cold | 32.1 to 33.6 | met on the schematic |
+| Self-checking SAR bench around the model | at most 0 count | | | not measured |
+| Outputs unknown after reset | at most 0 count | | | not measured |
+| Routing violations of the SAR logic | at most 0 count | | | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | | | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | | | not measured |
+| Double-sideband noise figure at 6 GHz, estimate from .noise | at most 12 dB | | | not measured (stretch) |
+| Input 1 dB compression point, typical, schematic | at least -8 dBm | | | not measured (stretch) |
+| Trim step, so that 31.5 codes cover the 31 mV offset range | at least 0.984 mV | 1 mV, fast_hot | 1 to 1.21 | met on the schematic |
+| Gain at 1 GHz IF less gain at 100 MHz IF, RF 6.9 and 6 GHz, LO 5.9 GHz | at least -1, at most 1 dB | -0.239 dB, slow_cold | -0.239 to -0.122 | met on the schematic |
+| Calibration landing with offsets injected just below major code transitions | at most 1 codes | 1 codes, slow_cold inject_lsb=15.6 | 0 to 1 | met on the schematic |
+| Half the LO ripple at the comparator input, 2.000 GHz LO: 8 mV less three comparator sigmas, half a step and the DAC step error | at most 1.2 mV | | | not measured |
+| Comparator input error 2 ns after a trim code step | at most 0.25 mV | 0.207 mV, slow_cold | 0.0531 to 0.207 | met on the schematic |
+| Highest npn13G2 Vce from the 20 ns supply ramp, IREF on time | at most 1.5 V | 1.34 V, fast_hot | 1.29 to 1.34 | met on the schematic |
+| Highest npn13G2 Vce with VCC up and IREF 300 ns late | at most 1.5 V | 1.45 V, fast_hot | 1.25 to 1.45 | met on the schematic |
+| Highest npn13G2 Vce from the supply ramp with IREF absent | at most 1.5 V | 1.45 V, fast_hot | 1.25 to 1.45 | met on the schematic |
+| SAR gate netlist lands on code 45 for a +13.5 LSB offset | at least 45, at most 45 code | 45 code, tt | 45 | met on the schematic |
+| SAR gate netlist lands on code 12 for a -19.5 LSB offset | at least 12, at most 12 code | 12 code, tt | 12 | met on the schematic |
+| Comparator offset sigma, latch and kickback included | at most 2 mV | 1.66 mV, fast_hot, sigma of 30 samples | 1.19 to 1.66 | met on the schematic |
+| Clock edge to OUT settled at VDDL levels, 0.5 mV from the offset, both polarities | at most 2 ns | 1.8 ns, slow_cold sample 28 | 1.2 to 1.8 | met on the schematic |
 
-The model, SAR bench and flow rows have no bench yet. A whole sign-off run
-takes about 15 min on 8 cores (14 min 19 s on commit cbdd2dd).
+The row ripple_2g was not measured as a whole because one of its 30 runs
+(fast_hot seed 5) stopped in its operating point. Over the 29 runs that
+finished, half the ripple's peak-to-peak was 1.79 to 8.49 mV at tt, 1.53 to
+7.43 mV at slow_cold and 2.09 to 7.72 mV at fast_hot, against 1.2 mV. It
+stands unmet in signoff/pending with the attempts of failure note 26; with
+the same 2.000 GHz LO, `make ripple-2g` at tt trimmed ten seeds to -2.0 to
++1.0 mV. The rows that have no bench yet (the model, the SAR's own benches
+and its flow) stand in signoff/pending too.
 
-One mixer run at tt took 140 s (2 min 20 s) on one core (`make mixer`, which prints
-its own time).
+The drawn core passes the kit's KLayout DRC deck and LVS (Magic and netgen)
+in signoff/core.toml, whose rows are below, and the planted layout fault
+(tests/faults/layout_rb_wrong_bus.patch) is caught by LVS. The planted
+start-up fault (tests/faults/startup_no_lo_follower.patch) is caught by
+vce_ramp.
+
+| Row | Limit | Worst | Range | Status |
+|---|---|---|---|---|
+| rf_gm differential transconductance at 10 GHz, collectors held | at least 10 mS | 10.5 mS, slow_cold | 10.5 to 12.1 | met |
+| lo_quad drawn area, so that it spans rf_gm and stays beside if_amp | at most 4500 um2 | 3848 um2, the bounding box of lo_quad | 3848 | met |
+| if_amp drawn area | at most 16000 um2 | 1.232e+04 um2, the bounding box of if_amp | 1.232e+04 | met |
+
+That CI run took 22 min 14 s on 8 cores and 170.9 core-minutes of CPU
+(user 170 min 4 s, system 52 s), under the 180 core-minutes that a 2-core
+machine can finish within CI's 120 minutes. One mixer run at tt on the
+extracted core took 2 min 45 s of CPU (`signoff sim signoff/akamix.toml
+mixer --corner tt --samples 0` on commit b0e99a4).
+
+The picture below shows the drawn rf_gm, lo_quad and if_amp, from left to
+right, as `make core-png` draws it (layout/core_png.py).
+
+![Drawn core](doc/core.png)
 
 ## 3 Pins and application
 
