@@ -118,6 +118,17 @@ def code_at(table, index, threshold):
     return code
 
 
+def check_code(table, start, stop, meant, threshold):
+    """The code on the TRIM pins must be the meant one at every sample of a
+    window."""
+    time = column(table, "time")
+    for index in range(len(time)):
+        if start <= time[index] <= stop:
+            read = code_at(table, index, threshold)
+            if read != meant:
+                raise MeasureError(f"code {read} at {time[index] * 1e9:.3f} ns, meant {meant}")
+
+
 def best_code(intercept, slope):
     """Code of least absolute residual over the whole trim range, from the
     line fitted to the swept codes."""
@@ -201,14 +212,9 @@ def mixer(arguments):
         windows.append((code, start * nanosecond))
 
     offsets = []
-    for number, (forced, start) in enumerate(windows):
+    for forced, start in windows:
         stop = start + length
-        for index in range(len(time)):
-            if start <= time[index] <= stop:
-                read = code_at(table, index, arguments.logic_threshold)
-                if read != forced:
-                    raise MeasureError(f"window {number} holds code {read} at "
-                                       f"{time[index] / nanosecond:.3f} ns, meant {forced}")
+        check_code(table, start, stop, forced, arguments.logic_threshold)
         offsets.append((forced, average(time, differential, start, stop)))
     residual = offsets[0][1]
     intercept, slope = line_fit(offsets[1:])
@@ -322,12 +328,7 @@ def landing(arguments):
     offsets = []
     for forced, start in ((32, arguments.reset_at), (landed, arguments.landed_at)):
         start *= nanosecond
-        for index in range(len(time)):
-            if start <= time[index] <= start + length:
-                read = code_at(table, index, arguments.logic_threshold)
-                if read != forced:
-                    raise MeasureError(f"window at {start / nanosecond:g} ns holds code {read}, "
-                                       f"meant {forced}")
+        check_code(table, start, start + length, forced, arguments.logic_threshold)
         offsets.append(average(time, differential, start, start + length))
     before, after = offsets
     slope = (after - before) / (landed - 31.5)
@@ -360,12 +361,7 @@ def ripple(arguments):
     if periods < arguments.periods:
         raise MeasureError(f"{periods} LO periods in the window, {arguments.periods} meant")
     stop = start + arguments.periods / lo_hz
-    for index in range(len(time)):
-        if start <= time[index] <= stop:
-            read = code_at(table, index, arguments.logic_threshold)
-            if read != arguments.code:
-                raise MeasureError(f"code {read} at {time[index] / nanosecond:.3f} ns, "
-                                   f"meant {arguments.code}")
+    check_code(table, start, stop, arguments.code, arguments.logic_threshold)
     values = column(table, "vcmp")
     return [
         ("half_pp_mv", 1e3 * peak_to_peak(time, values, start, stop) / 2),
