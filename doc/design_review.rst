@@ -351,7 +351,10 @@ the bench's time-out raised from 6 to 15 min.
 comparator cell: offset after calibration -2.0 to +1.0 mV, code error 0 to
 2, offset before trim -14.5 to +12.6 mV, at the one LO start phase of the
 testbench. The ripple at the comparator input was 3.6 to 16.9 mV peak to
-peak. slow_cold and fast_hot were not run for lack of time.
+peak. The same target at slow_cold and fast_hot, on commit cbdaa22, gave
+-2.5 to +1.5 mV and -3.2 to +2.1 mV after calibration, with code errors of
+0 to 2 and 1 to 3. Every seed holds the 8 mV row at one LO start phase,
+though the ripple row that gates this case is unmet.
 
 4.3 Slow supply ramp
 --------------------

@@ -84,8 +84,9 @@ The row ripple_2g was not measured as a whole because one of its 30 runs
 finished, half the ripple's peak-to-peak was 1.79 to 8.49 mV at tt, 1.53 to
 7.43 mV at slow_cold and 2.09 to 7.72 mV at fast_hot, against 1.2 mV. It
 stands unmet in signoff/pending with the attempts of failure note 26; with
-the same 2.000 GHz LO, `make ripple-2g` at tt trimmed ten seeds to -2.0 to
-+1.0 mV. The rows that have no bench yet (the model, the SAR's own benches
+the same 2.000 GHz LO, `make ripple-2g` trimmed the ten seeds to -2.0 to
++1.0 mV at tt, -2.5 to +1.5 mV at slow_cold and -3.2 to +2.1 mV at fast_hot
+(design review, section 4.2). The rows that have no bench yet (the model, the SAR's own benches
 and its flow) stand in signoff/pending too.
 
 The drawn core passes the kit's KLayout DRC deck and LVS (Magic and netgen)
