@@ -129,6 +129,23 @@ def check_code(table, start, stop, meant, threshold):
                 raise MeasureError(f"code {read} at {time[index] * 1e9:.3f} ns, meant {meant}")
 
 
+def landed_code(table, done_at, threshold):
+    """Code on the TRIM pins when DONE is read, which must be high then."""
+    time = column(table, "time")
+    done_index = nearest(time, done_at * 1e-9)
+    if column(table, "done")[done_index] < threshold:
+        raise MeasureError(f"DONE is low at {done_at:g} ns")
+    return code_at(table, done_index, threshold)
+
+
+def lo_window(average_ns, lo_hz):
+    """Longest window of whole LO periods within average_ns."""
+    periods = math.floor(average_ns * 1e-9 * lo_hz)
+    if periods < 1:
+        raise MeasureError("window shorter than one LO period")
+    return periods / lo_hz
+
+
 def best_code(intercept, slope):
     """Code of least absolute residual over the whole trim range, from the
     line fitted to the swept codes."""
@@ -189,17 +206,11 @@ def mixer(arguments):
     if abs(abs(rf_hz - lo_hz) - arguments.if_hz) > 0.005 * arguments.if_hz:
         raise MeasureError(f"RF {rf_hz:.6g} Hz and LO {lo_hz:.6g} Hz do not give the IF")
 
-    done_index = nearest(time, arguments.done_at * nanosecond)
-    if column(table, "done")[done_index] < arguments.logic_threshold:
-        raise MeasureError(f"DONE is low at {arguments.done_at:g} ns")
-    landed = code_at(table, done_index, arguments.logic_threshold)
+    landed = landed_code(table, arguments.done_at, arguments.logic_threshold)
 
     # code windows of whole LO periods, each with the code read on the pins:
     # the landed code, then the forced sweep
-    periods = math.floor(arguments.average_ns * nanosecond * lo_hz)
-    if periods < 1:
-        raise MeasureError("code window shorter than one LO period")
-    length = periods / lo_hz
+    length = lo_window(arguments.average_ns, lo_hz)
     try:
         codes = [int(code) for code in arguments.codes.split(",")]
     except ValueError:
@@ -314,17 +325,11 @@ def landing(arguments):
                          arguments.reset_at * nanosecond, arguments.landed_at * nanosecond,
                          arguments.lo_emf)
 
-    done_index = nearest(time, arguments.done_at * nanosecond)
-    if column(table, "done")[done_index] < arguments.logic_threshold:
-        raise MeasureError(f"DONE is low at {arguments.done_at:g} ns")
-    landed = code_at(table, done_index, arguments.logic_threshold)
+    landed = landed_code(table, arguments.done_at, arguments.logic_threshold)
     if abs(landed - 31.5) < 4:
         raise MeasureError(f"landed at {landed}, too near mid-scale to give the trim step")
 
-    periods = math.floor(arguments.average_ns * nanosecond * lo_hz)
-    if periods < 1:
-        raise MeasureError("window shorter than one LO period")
-    length = periods / lo_hz
+    length = lo_window(arguments.average_ns, lo_hz)
     offsets = []
     for forced, start in ((32, arguments.reset_at), (landed, arguments.landed_at)):
         start *= nanosecond
@@ -402,7 +407,7 @@ def main(argv=None):
     for name in ("reset_at", "done_at", "landed_at", "average_ns", "inject_lsb"):
         search.add_argument("--" + name.replace("_", "-"), dest=name, type=float, required=True)
     search.add_argument("--lo-emf", type=float, required=True)
-    search.add_argument("--unit-ua", type=float, default=1.25)
+    search.add_argument("--unit-ua", type=float, required=True)
     search.add_argument("--logic-threshold", type=float, default=0.6)
 
     chop = commands.add_parser("ripple")

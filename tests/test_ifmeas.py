@@ -336,7 +336,7 @@ class LandingTests(unittest.TestCase):
     def run_landing(self, inject_lsb):
         return run(["landing", self.path, "--reset-at", "110", "--done-at", "140",
                     "--landed-at", "141", "--average-ns", "5", "--inject-lsb", str(inject_lsb),
-                    "--lo-emf", str(LO_EMF)])
+                    "--lo-emf", str(LO_EMF), "--unit-ua", "1.25"])
 
     def test_known_landing(self):
         self.write(15.6, 47)
