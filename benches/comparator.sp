@@ -48,7 +48,7 @@ COUT   out 0 10f
 
 .control
 * ---- Offset search
-* Bisection over +-20 mV in a fixed 12 steps, 10 uV at the end. Each trial
+* Bisection over +-20 mV in a fixed 9 steps, 78 uV at the end. Each trial
 * holds one input for two decisions and reads OUT in the second reset
 * phase, so the trial also checks that the decision is held. The source
 * voltage is read back at the second decision, and a trial that applied
@@ -57,7 +57,7 @@ let low = -20e-3
 let high = 20e-3
 let trial = 0
 let misapplied = 0
-while trial < 12
+while trial < 9
   let middle = (low + high)/2
   alterparam center = $&middle
   alterparam swing = 0

@@ -53,5 +53,10 @@ let worst = vecmax(s11_db)
 let at_10g = s11_db[80]
 echo "s11_max_db = $&worst"
 echo "s11_10g_db = $&at_10g"
+
+* Curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata s11.dat s11_db
 .endc
 .end

@@ -82,8 +82,14 @@ module model_bench;
         if (missing != 0)
             $fatal(1, "model_bench: %0d arguments missing", missing);
 
-        // Gain
+        // Gain, and the curves for the datasheet
         $display("model_gain_db = %.4f", model.gain_db(rf_hz, if_hz));
+        for (int step = 0; step <= 32; step++)
+            $display("rf_sweep %.2f GHz %.4f dB", 2.0 + 0.25 * step,
+                     model.gain_db((2.0 + 0.25 * step) * 1.0e9, if_hz));
+        for (int step = 0; step <= 20; step++)
+            $display("if_sweep %.0f MHz %.4f dB", 50.0 * step + (step == 0 ? 10.0 : 0.0),
+                     model.gain_db(rf_hz, (50.0 * step + (step == 0 ? 10.0 : 0.0)) * 1.0e6));
 
         // Offset at forced codes, half-unit sink on while RST_N is low
         override_en = 1'b1;
