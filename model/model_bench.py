@@ -25,6 +25,8 @@ LO_EMF = 0.8944
 RF_HZ = 6.0e9
 IF_HZ = 100e6
 NANOSECOND = 1e-9
+FLAT = 1.05
+NO_POLE_HZ = 1e15
 
 
 # ----------------------------------------------------------------------------
@@ -41,9 +43,16 @@ def pole_fit(points):
     intercept, slope = line_fit([(hertz ** 2, magnitude ** -2) for hertz, magnitude in points])
     if intercept <= 0:
         raise MeasureError("the response has no low-frequency value")
-    if slope <= 0:
-        raise MeasureError("the response does not fall with frequency")
-    return intercept ** -0.5, math.sqrt(intercept / slope)
+    if slope > 0:
+        return intercept ** -0.5, math.sqrt(intercept / slope)
+
+    # A response that rises a little (peaking of the feedback loop) has no
+    # pole in the band: it is taken as flat, at the lowest point's value.
+    lowest = min(points)
+    if max(magnitude for _, magnitude in points) > FLAT * lowest[1]:
+        raise MeasureError("the response rises with frequency by more than "
+                           f"{100 * (FLAT - 1):.0f} %")
+    return lowest[1], NO_POLE_HZ
 
 
 def pole_value(dc, pole_hz, hertz):

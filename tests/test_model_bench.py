@@ -60,9 +60,14 @@ class PoleFit(unittest.TestCase):
         self.assertAlmostEqual(dc, 11.0, places=6)
         self.assertAlmostEqual(pole / 1e9, 30.0, places=4)
 
+    def test_slight_rise_is_flat(self):
+        dc, pole = model_bench.pole_fit([(1e9, 210.6), (100e6, 209.5)])
+        self.assertEqual(dc, 209.5)
+        self.assertEqual(pole, model_bench.NO_POLE_HZ)
+
     def test_rising_response_fails(self):
         with self.assertRaises(MeasureError):
-            model_bench.pole_fit([(2e9, 10.0), (10e9, 10.5)])
+            model_bench.pole_fit([(2e9, 10.0), (10e9, 11.0)])
 
     def test_one_point_fails(self):
         with self.assertRaises(MeasureError):
