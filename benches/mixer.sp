@@ -5,12 +5,12 @@
 * that a bias slower than the 200 ns start-up limit shows. The LO starts at
 * 230 ns. RST_N rises at 250 ns, while CLK is high, so the SAR arms at the
 * falling edge at 251 ns and decides at the six CLK rising edges from 253 ns.
-* DONE rises at 276.3 ns and the landed code is measured until 282 ns. Three
-* fixed codes are then forced for 6 ns each and released, and the RF tone
-* starts at 300 ns.
+* DONE rises at 276.3 ns and the landed code is measured until 281 ns. Three
+* fixed codes are then forced for 4.5 ns each and released, and the RF tone
+* starts at 294.5 ns.
 * ----------------------------------------------------------------------------
 
-.param frf=6.0g flo=5.9g arf=14.142m alo=0.4472 t_rf=300n t_lo=230n c_couple=10p
+.param frf=6.0g flo=5.9g arf=14.142m alo=0.4472 t_rf=294.5n t_lo=230n c_couple=10p
 .param t_iref=0
 
 * Supplies and reference
@@ -25,29 +25,29 @@ VRST  RSTS 0 pwl(0 0 250n 0 250.05n {vdd_logic})
 RRST  RSTS RST_N 50
 
 * Override pins
-* Codes 9, 32 and 54, which move every bit, for 6 ns each from 282 ns,
+* Codes 9, 32 and 54, which move every bit, for 4.5 ns each from 281 ns,
 * then released. The sources change only at fixed times, so the deck needs
 * no stop, alter or resume, one of which was once stepped over. RC gives
 * 50 ps edges.
-VOVE  OVES 0 pwl(0 0 282n 0 282.05n {vdd_logic} 300n {vdd_logic} 300.05n 0)
+VOVE  OVES 0 pwl(0 0 281n 0 281.05n {vdd_logic} 294.5n {vdd_logic} 294.55n 0)
 ROVE  OVES OVR_EN 100
 COVE  OVR_EN 0 0.5p
-VOV0  OVS0 0 pwl(0 0 282n 0 282.05n {vdd_logic} 288n {vdd_logic} 288.05n 0)
+VOV0  OVS0 0 pwl(0 0 281n 0 281.05n {vdd_logic} 285.5n {vdd_logic} 285.55n 0)
 ROV0  OVS0 OVR0 100
 COV0  OVR0 0 0.5p
-VOV1  OVS1 0 pwl(0 0 294n 0 294.05n {vdd_logic} 300n {vdd_logic} 300.05n 0)
+VOV1  OVS1 0 pwl(0 0 290n 0 290.05n {vdd_logic} 294.5n {vdd_logic} 294.55n 0)
 ROV1  OVS1 OVR1 100
 COV1  OVR1 0 0.5p
-VOV2  OVS2 0 pwl(0 0 294n 0 294.05n {vdd_logic} 300n {vdd_logic} 300.05n 0)
+VOV2  OVS2 0 pwl(0 0 290n 0 290.05n {vdd_logic} 294.5n {vdd_logic} 294.55n 0)
 ROV2  OVS2 OVR2 100
 COV2  OVR2 0 0.5p
-VOV3  OVS3 0 pwl(0 0 282n 0 282.05n {vdd_logic} 288n {vdd_logic} 288.05n 0)
+VOV3  OVS3 0 pwl(0 0 281n 0 281.05n {vdd_logic} 285.5n {vdd_logic} 285.55n 0)
 ROV3  OVS3 OVR3 100
 COV3  OVR3 0 0.5p
-VOV4  OVS4 0 pwl(0 0 294n 0 294.05n {vdd_logic} 300n {vdd_logic} 300.05n 0)
+VOV4  OVS4 0 pwl(0 0 290n 0 290.05n {vdd_logic} 294.5n {vdd_logic} 294.55n 0)
 ROV4  OVS4 OVR4 100
 COV4  OVR4 0 0.5p
-VOV5  OVS5 0 pwl(0 0 288n 0 288.05n {vdd_logic} 300n {vdd_logic} 300.05n 0)
+VOV5  OVS5 0 pwl(0 0 285.5n 0 285.55n {vdd_logic} 294.5n {vdd_logic} 294.55n 0)
 ROV5  OVS5 OVR5 100
 COV5  OVR5 0 0.5p
 
@@ -74,7 +74,7 @@ save v(ifp) v(ifn) v(xdut.xcmp.inpf) v(xdut.xcmp.innf) i(vcc) i(vddl) v(vddl)
 + v(xdut.vlo) v(xdut.vbrf) v(xdut.xp) v(xdut.vbt) v(xdut.vbp) v(xdut.vbdac)
 + v(losp) v(losn) v(rfsp) v(rfsn)
 
-tran 20p 316n 0 0.5n
+tran 20p 308n 0 0.5n
 
 let vif = v(ifp) - v(ifn)
 let vcmp = v(xdut.xcmp.inpf) - v(xdut.xcmp.innf)

@@ -66,7 +66,7 @@ module akamix_model #(
         return offset_pre_mv - lsb_mv * (real'(code) - 31.5) + (half_on ? 0.5 * lsb_mv : 0.0);
     endfunction
 
-    always @(*) if_offset_mv = offset_at(int'(trim), half);
+    always_comb if_offset_mv = offset_at(int'(trim), half);
 
     // ------------------------------------------------------------------------
     // Comparator
