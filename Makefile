@@ -8,7 +8,7 @@ PYTHON  ?= python3
 BUILD   := build
 SHELL   := /bin/bash
 
-.PHONY: all rtl sar sar-netlist sar-netlist-check layout line-caps mixer bench lo-band ripple-2g iref-late crossings startup-slow core-png unit test clean
+.PHONY: all rtl sar flow sar-netlist sar-netlist-check layout line-caps mixer bench lo-band ripple-2g iref-late crossings startup-slow core-png unit test clean
 
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SAR_PORTS := clk=CLK rst_n=RST_N cmp=CMP override_en=OVR_EN \
@@ -94,6 +94,10 @@ bench: sar-netlist-check
 # SAR testbenches in Icarus, through signoff
 sar:
 	signoff sim $(CONFIG) sar --corner tt --out $(BUILD)/sar
+
+# SAR logic through the OpenROAD flow, routed and timed at the slow and fast corners
+flow:
+	flow/flow_bench.sh $(BUILD)/flow
 
 # The whole mixer at the LO band's ends, every corner, outside CI
 lo-band: sar-netlist-check
