@@ -340,3 +340,37 @@ before the LO started at 230 ns, in the VLO start-up follower and in a Gm
 HBT. The LO generator switched from zero to a sine at full slope. It now
 rises over 2 ns as a raised cosine, and the eleven fast_hot runs of the mixer
 all finished.
+
+32 SAR setup slack at the slow Liberty corner
+=============================================
+
+The OpenROAD flow of the SAR logic (``make flow`` on commit 2aeb752, the
+bench that signoff runs) routes with no violation and meets hold by
+0.146 ns, but misses setup by 0.926 ns at the kit's slow Liberty corner
+(1.08 V, 125 C) and by 0.772 ns at the fast one. The cmp input is
+constrained to arrive 2.69 ns after the rising edge of clk: 0.50 ns for the
+clk to cmp_clk gate, 0.23 ns and 0.16 ns for the two logic_if buffers at
+the slow Liberty, and the comparator's 1.8 ns at 0.5 mV of overdrive from
+its block testbench. The code logic adds 0.45 ns and the flop's setup
+0.24 ns, while the falling edge that captures the decision comes 2 ns after
+the rising edge that fires the comparator. The transistor testbenches did
+not show this because the gate netlist of the SAR runs as XSPICE
+primitives with 10 ps and 100 ps delays, not the cells' own.
+
+Three schedules were timed on the routed design with multicycle
+constraints or a longer period, and no RTL was changed:
+
+* one decision a period, as built: -0.926 ns;
+* one decision every two periods, the code still applied 2 ns before the
+  next firing: the cmp paths gain 3.07 ns, and the trim deadline that keeps
+  the 2 ns DAC settling window becomes the worst path at -0.550 ns;
+* one decision every three periods, or the same schedule as built at
+  125 MHz: every slack met, worst +0.031 ns.
+
+Within one 4 ns period the decision path needs about 2.9 ns at this corner
+and the DAC and comparator filter about 2 ns, so no split of the period
+closes. The schedule that closes triples the calibration to 18 periods,
+which the specification's six decisions at 250 MHz and the CPU budget of
+the 33 whole-mixer runs in CI (about 1.85 CPU seconds for each
+nanosecond simulated with the LO running) do not allow. sar_setup_slack
+stays open in signoff/pending with its figure of -0.926 ns.
