@@ -8,7 +8,7 @@ PYTHON  ?= python3
 BUILD   := build
 SHELL   := /bin/bash
 
-.PHONY: all rtl sar flow sar-netlist sar-netlist-check layout line-caps mixer bench lo-band ripple-2g iref-late crossings startup-slow core-png unit test clean
+.PHONY: all rtl sar flow datasheet sar-netlist sar-netlist-check layout line-caps mixer bench lo-band ripple-2g iref-late crossings startup-slow core-png unit test clean
 
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SAR_PORTS := clk=CLK rst_n=RST_N cmp=CMP override_en=OVR_EN \
@@ -135,6 +135,20 @@ startup-slow:
 	for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) startup_vce --corner $$corner --samples 0 --at tramp=20u --out $(BUILD)/startup_slow/$$corner || exit 1; \
 	done
+
+# Datasheet curves from a sign-off run of signoff/akamix.toml, named by the
+# commit it ran on (make datasheet RUN_NAME=abc1234). matplotlib is installed
+# into a virtual environment under build/.
+RUN      ?= $(BUILD)/signoff/akamix
+RUN_NAME ?=
+PLOTENV  := $(BUILD)/plotenv
+
+datasheet:
+	@[ -n "$(RUN_NAME)" ] || { echo "give RUN_NAME, the commit the run was made on"; exit 1; }
+	[ -x $(PLOTENV)/bin/python ] || $(PYTHON) -m venv $(PLOTENV)
+	$(PLOTENV)/bin/python -c "import matplotlib" 2>/dev/null || $(PLOTENV)/bin/pip install -q matplotlib
+	$(PYTHON) doc/datasheet_plots.py extract $(RUN)/spec doc/data --run $(RUN_NAME)
+	$(PLOTENV)/bin/python doc/datasheet_plots.py plot doc/data doc
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

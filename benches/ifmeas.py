@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# ifmeas.py   IF tone, offset and calibration figures from ngspice data
+# ifmeas.py   IF tone, offset, calibration, compression and noise figures
 # ----------------------------------------------------------------------------
 """Reads a table written by ngspice's wrdata (wr_singlescale, wr_vecnames)
 and prints figures as 'name = value'. Exits non-zero on any unreadable input."""
@@ -11,7 +11,12 @@ import sys
 
 
 class MeasureError(Exception):
-    pass
+    """Unreadable or unmet input. Figures found before the failure are printed
+    with it."""
+
+    def __init__(self, message, figures=()):
+        super().__init__(message)
+        self.figures = list(figures)
 
 
 # ----------------------------------------------------------------------------
@@ -375,6 +380,285 @@ def ripple(arguments):
     ]
 
 
+def power_name(dbm):
+    sign = "m" if dbm < 0 else ""
+    return sign + f"{abs(dbm):g}".replace(".", "p") + "dbm"
+
+
+def compression(arguments):
+    """Gain at each RF power step and the input power at which it falls 1 dB
+    below the gain of the first step, interpolated in dB. Step k runs from
+    k step_ns and is measured over window_ns from settle_ns into it."""
+    table = read_table(arguments.data)
+    time = column(table, "time")
+    differential = column(table, "vif")
+    nanosecond = 1e-9
+    try:
+        powers = [float(power) for power in arguments.powers_dbm.split(",")]
+    except ValueError:
+        raise MeasureError(f"powers {arguments.powers_dbm!r} are not numbers")
+    if len(powers) < 3 or any(b <= a for a, b in zip(powers, powers[1:])):
+        raise MeasureError(f"powers {arguments.powers_dbm!r}: the reference, then two or more rising")
+    if arguments.settle_ns + arguments.window_ns > arguments.step_ns:
+        raise MeasureError("window runs past its step")
+
+    gains = []
+    for index, power in enumerate(powers):
+        start = (index * arguments.step_ns + arguments.settle_ns) * nanosecond
+        stop = start + arguments.window_ns * nanosecond
+        emf = math.sqrt(8 * arguments.source_ohm * 1e-3 * 10 ** (power / 10))
+        label = f"{power:g} dBm"
+        rf_hz = check_source(f"{label} RF", time, column(table, "vrfsource"), start, stop, emf)
+        lo_hz = check_source(f"{label} LO", time, column(table, "vlosource"), start, stop,
+                             arguments.lo_emf)
+        if (abs(rf_hz - arguments.rf_hz) > 1e-3 * arguments.rf_hz or
+                abs(abs(rf_hz - lo_hz) - arguments.if_hz) > 5e-3 * arguments.if_hz):
+            raise MeasureError(f"{label}: RF {rf_hz:.6g} Hz and LO {lo_hz:.6g} Hz, "
+                               f"meant RF {arguments.rf_hz:.6g} Hz and IF {arguments.if_hz:.6g} Hz")
+        amplitude = tone(time, differential, arguments.if_hz, start, stop)
+        if amplitude <= 0:
+            raise MeasureError(f"no IF tone at {label}")
+        gains.append(20 * math.log10(amplitude / (emf / 2)))
+
+    reference = gains[0]
+    figures = [(f"gain_{power_name(power)}_db", gain) for power, gain in zip(powers, gains)]
+    target = reference - 1
+    for index in range(1, len(powers)):
+        if gains[index] <= target:
+            low, high = gains[index - 1], gains[index]
+            fraction = (low - target) / (low - high)
+            point = powers[index - 1] + fraction * (powers[index] - powers[index - 1])
+            return [("ip1db_dbm", point), ("gain_small_db", reference)] + figures
+    figures += [("highest_dbm", powers[-1]), ("drop_at_highest_db", reference - gains[-1])]
+    raise MeasureError(f"the gain never fell 1 dB below {reference:.3f} dB up to "
+                       f"{powers[-1]:g} dBm", figures)
+
+
+# ----------------------------------------------------------------------------
+# Noise from .noise runs of the static quad states
+# ----------------------------------------------------------------------------
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+
+
+def read_raw(path):
+    """Plot name, vector names and points of an ASCII rawfile of one real
+    plot. Vector names may hold spaces, so they are read by tab."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index] != "Variables:":
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no rawfile header")
+    if header.get("Flags") != "real" or index + count + 1 >= len(lines):
+        raise MeasureError(f"{path}: not a real plot")
+
+    names = []
+    for number, line in enumerate(lines[index + 1:index + 1 + count]):
+        fields = line.split("\t")
+        if len(fields) != 4 or fields[1] != str(number):
+            raise MeasureError(f"{path}: variable {number} garbled")
+        names.append(fields[2])
+    if lines[index + 1 + count] != "Values:":
+        raise MeasureError(f"{path}: no values")
+
+    tokens = " ".join(lines[index + 2 + count:]).split()
+    if len(tokens) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(tokens)} values, expected {points * (count + 1)}")
+    rows = []
+    for point in range(points):
+        first = point * (count + 1)
+        if tokens[first] != str(point):
+            raise MeasureError(f"{path}: point {point} garbled")
+        try:
+            rows.append([float(token) for token in tokens[first + 1:first + 1 + count]])
+        except ValueError:
+            raise MeasureError(f"{path}: point {point} is not a number")
+    return header.get("Plotname", ""), names, rows
+
+
+def device_noise(path):
+    """Frequencies and each device's output noise density from a .noise run
+    written with sqrnoise. A device's own generators (its name, then '_' or
+    ' ' and the generator) are returned apart, because correlated generators
+    do not add up to the device."""
+    plot, names, rows = read_raw(path)
+    if not plot.startswith("Noise Spectral Density"):
+        raise MeasureError(f"{path}: plot {plot!r} is not a noise spectrum")
+    first = {}
+    for position, name in enumerate(names):
+        first.setdefault(name, position)
+    if names[0] != "frequency" or "onoise_spectrum" not in first:
+        raise MeasureError(f"{path}: no frequency or onoise_spectrum")
+    vectors = [name for name in first if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(vectors)
+    devices, generators = {}, {}
+    for name in vectors:
+        owner = None
+        for cut in range(len("onoise_") + 1, len(name)):
+            if name[cut] in "_ " and name[:cut] in known:
+                owner = name[:cut]
+                break
+        values = [row[first[name]] for row in rows]
+        if any(math.isnan(value) or math.isinf(value) for value in values):
+            raise MeasureError(f"{path}: {name} is not a number")
+        target = generators if owner else devices
+        target[name[len("onoise_"):]] = values
+    if not devices:
+        raise MeasureError(f"{path}: no device noise")
+
+    for point, row in enumerate(rows):
+        total = row[first["onoise_spectrum"]]
+        found = sum(values[point] for values in devices.values())
+        if not abs(found - total) <= 1e-6 * abs(total) + 1e-40:
+            raise MeasureError(f"{path}: devices add up to {found:.6g}, onoise_spectrum {total:.6g}")
+    frequencies = [row[0] for row in rows]
+    return frequencies, devices, generators
+
+
+def paths(option):
+    return [path for path in option.split(",") if path]
+
+
+def within(device, entries):
+    """Device name as ngspice flattens it (type letter, then the instance
+    path) against instance paths such as xdut.xgm."""
+    parts = device.split(".")
+    path = ".".join(parts[1:]) if len(parts) > 1 else device
+    return any(path == entry or path.startswith(entry + ".") for entry in entries)
+
+
+def noise_state(noise_path, transfer_path, level, arguments):
+    """Noise powers of one quad state, referred to a current at X and
+    weighted by each band's square-wave conversion gain."""
+    frequencies, devices, generators = device_noise(noise_path)
+    table = read_table(transfer_path)
+    if len(column(table, "time")) != len(frequencies) or any(
+            abs(a - b) > 1e-6 * b for a, b in zip(column(table, "time"), frequencies)):
+        raise MeasureError(f"{transfer_path} and {noise_path} are on other frequencies")
+
+    # stimulus read back: EMF of 2 V, 1 A at X, the quad held the meant way
+    for name, meant in (("emf", 2.0), ("injected", 1.0)):
+        if any(abs(value - meant) > 0.01 * meant for value in column(table, name)):
+            raise MeasureError(f"{transfer_path}: {name} is not {meant:g}")
+    read = column(table, "lo_level")[0]
+    if read * level <= 0 or abs(read - level) > arguments.level_tolerance * abs(level):
+        raise MeasureError(f"LO pins {read:.4g} V apart, meant {level:.4g} V")
+
+    def row_at(hertz):
+        for index, frequency in enumerate(frequencies):
+            if abs(frequency - hertz) <= 1e-6 * hertz:
+                return index
+        raise MeasureError(f"{noise_path}: no point at {hertz:.6g} Hz")
+
+    if_row = row_at(arguments.if_hz)
+    if arguments.harmonics < 1:
+        raise MeasureError("no LO harmonic to count")
+    bands = [(order, row_at(order * arguments.lo_hz + arguments.if_hz))
+             for order in range(1, arguments.harmonics + 1, 2)]
+    te = column(table, "te")
+    tx = column(table, "tx")
+    emf = column(table, "emf")
+
+    source, front, both, load = (paths(arguments.source), paths(arguments.front),
+                                 paths(arguments.both), paths(arguments.load))
+    pieces = dict(source_signal=0.0, source_harmonics=0.0, front_signal=0.0,
+                  front_harmonics=0.0, back=0.0, load=0.0, rppd=0.0, negative=0.0)
+    negative_devices = 0
+    for name, values in devices.items():
+        in_source = within(name, source)
+        in_rf = in_source or within(name, front) or within(name, both)
+        in_if = not in_rf or within(name, both)
+        in_load = within(name, load)
+        share = {}
+        if not in_load:
+            for order, row in bands:
+                weight = 2 * (2 / (order * math.pi)) ** 2 / tx[row] ** 2
+                if in_rf:
+                    key = ("source" if in_source else "front") + ("_signal" if order == 1 else "_harmonics")
+                    share[key] = share.get(key, 0.0) + weight * values[row]
+            if in_if:
+                share["back"] = values[if_row] / tx[if_row] ** 2
+        if any(value < 0 for value in values):
+            negative_devices += 1
+            pieces["negative"] += sum(share.values())
+            continue
+        for key, value in share.items():
+            pieces[key] += value
+        if in_load:
+            pieces["load"] += values[if_row] / tx[if_row] ** 2
+        if in_rf and name.split(".")[-1] == arguments.poly_resistor:
+            pieces["rppd"] += values[bands[0][1]]
+
+    # the source's own noise against 4kTR through te, at the bench temperature
+    signal_row = bands[0][1]
+    found = sum(values[signal_row] for name, values in devices.items() if within(name, source))
+    kelvin = arguments.temp_c + 273.15
+    expected = 4 * BOLTZMANN * kelvin * arguments.source_ohm * (te[signal_row] / emf[signal_row]) ** 2
+    if found <= 0:
+        raise MeasureError(f"{noise_path}: no noise from the source {arguments.source}")
+    pieces["source_check"] = found / expected
+    pieces["rppd"] /= found
+    pieces["negative_devices"] = negative_devices
+    pieces["negative_generators"] = sum(
+        1 for values in generators.values() if any(value < 0 for value in values))
+    pieces["gain"] = (2 / math.pi) * te[signal_row] / emf[signal_row] * 2 * tx[if_row] / tx[signal_row]
+    pieces["level"] = read
+    return pieces
+
+
+def noise(arguments):
+    """Double-sideband noise figure of the commutating mixer from its static
+    states, averaged over the states."""
+    count = len(arguments.noise)
+    if count < 1 or len(arguments.transfer) != count or len(arguments.lo_level) != count:
+        raise MeasureError("give --noise, --transfer and --lo-level once for each state")
+    states = [noise_state(path, transfer, level, arguments)
+              for path, transfer, level in zip(arguments.noise, arguments.transfer, arguments.lo_level)]
+    for state in states:
+        if abs(state["source_check"] - 1) > 0.05:
+            raise MeasureError(f"source noise {state['source_check']:.4g} of 4kTR, "
+                               f"the temperature or the transfer is not the bench's")
+        if state["rppd"] <= 0:
+            raise MeasureError("the poly resistors of the front make no noise")
+
+    mean = {key: sum(state[key] for state in states) / count for key in states[0]}
+    scale = REFERENCE_KELVIN / (arguments.temp_c + 273.15)
+    reference = mean["source_signal"] * scale
+    signal = mean["front_signal"] / reference
+    harmonics = (mean["source_harmonics"] * scale + mean["front_harmonics"]) / reference
+    back = mean["back"] / reference
+    factor = 1 + signal + harmonics + back
+    figures = [
+        ("nf_dsb_db", 10 * math.log10(factor)),
+        ("noise_factor", factor),
+        ("factor_front", signal),
+        ("factor_harmonics", harmonics),
+        ("factor_if", back),
+        ("factor_load", mean["load"] / reference),
+        ("factor_negative", mean["negative"] / reference),
+        ("negative_devices", max(state["negative_devices"] for state in states)),
+        ("negative_generators", max(state["negative_generators"] for state in states)),
+        ("rppd_ratio", mean["rppd"]),
+        ("source_check", mean["source_check"]),
+        ("gain_est_db", 20 * math.log10(mean["gain"])),
+    ]
+    for letter, state in zip("abcdefgh", states):
+        figures.append((f"lo_level_{letter}_v", state["level"]))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -419,12 +703,45 @@ def main(argv=None):
     chop.add_argument("--code", type=int, required=True)
     chop.add_argument("--logic-threshold", type=float, default=0.6)
 
+    step = commands.add_parser("compression")
+    step.add_argument("data")
+    step.add_argument("--powers-dbm", required=True,
+                      help="available RF power of each step, reference first, as -30,-16,-14")
+    for name in ("step_ns", "settle_ns", "window_ns"):
+        step.add_argument("--" + name.replace("_", "-"), dest=name, type=float, required=True)
+    step.add_argument("--source-ohm", type=float, default=100.0)
+    step.add_argument("--rf-hz", type=float, default=6.0e9)
+    step.add_argument("--if-hz", type=float, default=100e6)
+    step.add_argument("--lo-emf", type=float, required=True)
+
+    quiet = commands.add_parser("noise")
+    quiet.add_argument("--noise", action="append", required=True,
+                       help="rawfile of the .noise run of one quad state")
+    quiet.add_argument("--transfer", action="append", required=True,
+                       help="wrdata table of the same state: te tx emf injected lo_level")
+    quiet.add_argument("--lo-level", action="append", type=float, required=True,
+                       help="LOP less LON meant in that state, volts")
+    quiet.add_argument("--level-tolerance", type=float, default=0.25)
+    quiet.add_argument("--lo-hz", type=float, required=True)
+    quiet.add_argument("--if-hz", type=float, required=True)
+    quiet.add_argument("--harmonics", type=int, default=7, help="highest odd LO harmonic counted")
+    quiet.add_argument("--temp-c", type=float, required=True)
+    quiet.add_argument("--source-ohm", type=float, default=100.0)
+    quiet.add_argument("--source", required=True, help="RF source resistors, as rrfp,rrfn")
+    quiet.add_argument("--front", required=True, help="paths converted with the signal")
+    quiet.add_argument("--both", default="", help="paths counted in the RF bands and at the IF")
+    quiet.add_argument("--load", default="", help="paths left out")
+    quiet.add_argument("--poly-resistor", default="nr1",
+                       help="instance name of the resistor inside the kit's rppd")
+
     arguments = parser.parse_args(argv)
     try:
         benches = {"mixer": mixer, "conversion": conversion, "landing": landing,
-                   "ripple": ripple}
+                   "ripple": ripple, "compression": compression, "noise": noise}
         figures = benches[arguments.command](arguments)
     except MeasureError as error:
+        for name, value in error.figures:
+            print(f"{name} = {value:.6g}")
         print(f"ifmeas: {error}", file=sys.stderr)
         return 1
     for name, value in figures:

@@ -437,5 +437,320 @@ class RippleTests(unittest.TestCase):
         self.assertNotEqual(status, 0)
 
 
+# ----------------------------------------------------------------------------
+# Compression steps
+# ----------------------------------------------------------------------------
+
+POWERS = [-30, -12, -8, -6, -4, -3, -2, 0]
+
+
+def step_emf(dbm):
+    return math.sqrt(8 * 100 * 1e-3 * 10 ** (dbm / 10))
+
+
+class CompressionTests(unittest.TestCase):
+    """Steps of 12.5 ns, each measured over its last 10 ns."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "compression.dat")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, response, powers=POWERS, lo_emf=LO_EMF):
+        """response(emf) is the IF amplitude for a source EMF."""
+        rows = []
+        for index in range(int(12.5 * len(powers) * 100) + 1):
+            time = index * 0.01 * NS
+            # the point on a step edge belongs to the step before, as the
+            # circuit's IF output is continuous there
+            step = min(max(math.ceil(round(time / (12.5 * NS), 9)) - 1, 0), len(powers) - 1)
+            emf = step_emf(powers[step])
+            value = 0.004 + response(emf) * math.cos(2 * math.pi * 100e6 * time + 0.7)
+            rf = emf * math.sin(2 * math.pi * 6.0e9 * time)
+            lo = lo_emf * math.sin(2 * math.pi * 5.9e9 * time)
+            rows.append([time, value, lo, rf])
+        write_table(self.path, ["time", "vif", "vlosource", "vrfsource"], rows)
+
+    def run_steps(self, powers=POWERS):
+        return run(["compression", self.path, "--powers-dbm=" + ",".join(str(p) for p in powers),
+                    "--step-ns", "12.5", "--settle-ns", "2.5", "--window-ns", "10",
+                    "--lo-emf", str(LO_EMF)])
+
+    def test_cubic_known_point(self):
+        # gain 3 on EMF/2 less a cubic term, 1 dB down at -3.5 dBm:
+        # 1 - k EMF^2 = 10^(-1/20) at the EMF of -3.5 dBm
+        k = (1 - 10 ** (-1 / 20)) / step_emf(-3.5) ** 2
+        self.write(lambda emf: 3 * emf / 2 * (1 - k * emf ** 2))
+        status, figures = self.run_steps()
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["gain_small_db"], 20 * math.log10(3) - 0.003, delta=0.02)
+        self.assertAlmostEqual(figures["ip1db_dbm"], -3.5, delta=0.1)
+        self.assertAlmostEqual(figures["gain_m30dbm_db"], figures["gain_small_db"], delta=1e-9)
+        self.assertLess(figures["gain_0dbm_db"], figures["gain_m4dbm_db"])
+
+    def test_hard_limiter(self):
+        # IF amplitude clipped at 0.95 V. The describing function of a hard
+        # limiter is 1 dB down where the linear output is 1.2595 times the
+        # limit, here at -3.47 dBm.
+        limit = 0.95
+
+        def clipped(emf):
+            linear = 2 * emf
+            if linear <= limit:
+                return linear
+            ratio = limit / linear
+            return linear * 2 / math.pi * (math.asin(ratio) + ratio * math.sqrt(1 - ratio ** 2))
+        self.write(clipped)
+        status, figures = self.run_steps()
+        expected = 10 * math.log10((1.2595 * limit / 2) ** 2 / (8 * 100 * 1e-3))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["ip1db_dbm"], expected, delta=0.25)
+
+    def test_first_crossing_is_taken(self):
+        # 1 dB down at -6 dBm and again from -2 dBm, with a recovery between
+        drops = {-30: 0, -12: 0, -8: -0.5, -6: -1.5, -4: -0.2, -3: -0.3, -2: -1.2, 0: -3}
+        self.write(lambda emf: 2 * emf * 10 ** (drops[min(drops, key=lambda p: abs(step_emf(p) - emf))] / 20))
+        status, figures = self.run_steps()
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["ip1db_dbm"], -7.0, delta=0.05)
+        # the same drops in the other order of depth: first crossing late
+        drops.update({-6: -0.4, -4: -0.6, -3: -1.6, -2: -1.2})
+        self.write(lambda emf: 2 * emf * 10 ** (drops[min(drops, key=lambda p: abs(step_emf(p) - emf))] / 20))
+        status, figures = self.run_steps()
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["ip1db_dbm"], -3.6, delta=0.05)
+
+    def test_no_compression_fails_with_highest_power(self):
+        # gain rises 2 dB over the steps: expansion is not compression
+        self.write(lambda emf: 2 * emf * (1 + 0.3 * emf))
+        status, figures = self.run_steps()
+        self.assertNotEqual(status, 0)
+        self.assertNotIn("ip1db_dbm", figures)
+        self.assertEqual(figures["highest_dbm"], 0)
+        self.assertLess(figures["drop_at_highest_db"], 0)
+
+    def test_steps_other_than_meant_fail(self):
+        swapped = [-30, -12, -8, -6, -4, -2, -3, 0]
+        self.write(lambda emf: 2 * emf, powers=swapped)
+        status, _ = self.run_steps()
+        self.assertNotEqual(status, 0)
+
+    def test_weak_lo_fails(self):
+        self.write(lambda emf: 2 * emf, lo_emf=LO_EMF / 2)
+        status, _ = self.run_steps()
+        self.assertNotEqual(status, 0)
+
+    def test_reference_not_lowest_fails(self):
+        self.write(lambda emf: 2 * emf)
+        status, _ = self.run_steps(powers=[-12, -30, -8, -6, -4, -3, -2, 0])
+        self.assertNotEqual(status, 0)
+
+    def test_garbled_powers_fail(self):
+        self.write(lambda emf: 2 * emf)
+        status, _ = run(["compression", self.path, "--powers-dbm=-30,-12,x", "--step-ns", "12.5",
+                         "--settle-ns", "2.5", "--window-ns", "10", "--lo-emf", str(LO_EMF)])
+        self.assertNotEqual(status, 0)
+
+    def test_missing_column_fails(self):
+        write_table(self.path, ["time", "vif"], [[i * NS, 0.0] for i in range(200)])
+        status, _ = self.run_steps()
+        self.assertNotEqual(status, 0)
+
+
+# ----------------------------------------------------------------------------
+# Noise figure from static quad states
+# ----------------------------------------------------------------------------
+
+KELVIN = 1.380649e-23
+GRID = [100e6 + k * 5.9e9 for k in range(8)]
+SIGNAL, HARMONIC3, IF_ROW = 1, 3, 0
+
+
+def write_raw(path, devices, total=None, plot="Noise Spectral Density Curves - (V^2 or A^2)/Hz"):
+    """devices: (name, values, generators) with generators as (suffix, values)."""
+    names, columns = ["frequency", "inoise_spectrum"], [GRID, [0.0] * len(GRID)]
+    for name, values, generators in devices:
+        names.append("onoise_" + name)
+        columns.append(values)
+        for suffix, generator in generators:
+            names.append("onoise_" + name + suffix)
+            columns.append(generator)
+    summed = [sum(values[row] for _, values, _ in devices) for row in range(len(GRID))]
+    names.append("onoise_spectrum")
+    columns.append(total or summed)
+    with open(path, "w") as handle:
+        handle.write(f"Title: test\nDate: today\nPlotname: {plot}\nFlags: real\n")
+        handle.write(f"No. Variables: {len(names)}\nNo. Points: {len(GRID)}\nVariables:\n")
+        for index, name in enumerate(names):
+            handle.write(f"\t{index}\t{name}\tvoltage^2-density\n")
+        handle.write("Values:\n")
+        for row in range(len(GRID)):
+            handle.write(f" {row}")
+            for values in columns:
+                handle.write(f"\t{values[row]:.15e}\n")
+            handle.write("\n")
+
+
+class NoiseTests(unittest.TestCase):
+    """Known noise factor 1 + 3 (front) + 1 (third harmonic) + 5 (IF) = 10."""
+
+    TX = [1000, 800, 500, 300, 200, 150, 100, 80]
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def state(self, letter, level, temp_c=16.85, extra=(), rppd=1.0, if_scale=1.0):
+        """Devices whose pieces of F are known: the front 3 in the signal band
+        and 1 in the third harmonic band, the IF 5 times if_scale. The front
+        is loud at the IF and the back in the RF bands, where neither counts."""
+        kelvin = temp_c + 273.15
+        gain = 2.0
+        source = [0.0] * len(GRID)
+        source[SIGNAL] = source[IF_ROW] = 4 * KELVIN * kelvin * 50 * gain ** 2
+        reference = source[SIGNAL] * 2 * 290.0 / kelvin
+        signal_weight = 8 / math.pi ** 2 / self.TX[SIGNAL] ** 2
+
+        front = [0.0] * len(GRID)
+        front[SIGNAL] = 3 * reference
+        front[HARMONIC3] = 9 * reference * (self.TX[HARMONIC3] / self.TX[SIGNAL]) ** 2
+        front[IF_ROW] = 100 * reference
+        resistor = [value / 2 * rppd for value in front]
+        transistor = [value - part for value, part in zip(front, resistor)]
+        back = [50 * reference] * len(GRID)
+        back[IF_ROW] = 5 * if_scale * reference * signal_weight * self.TX[IF_ROW] ** 2
+
+        devices = [
+            ("rrfp", source, []),
+            ("rrfn", source, []),
+            ("n.xdut.xgm.xre.nr1", resistor,
+             [("_body thermal noise", resistor), ("_body 1/f noise", [0.0] * len(GRID))]),
+            ("q.xdut.xgm.xq1.qnpn13g2", transistor,
+             [("_ic", [v * 0.7 for v in transistor]), ("_ib", [v * 0.31 for v in transistor])]),
+            ("q.xdut.xamp.xq1.qnpn13g2", back, [("_ic", back)]),
+            ("rif", [1000 * reference] * len(GRID), []),
+            ("n.xdut.xbias.x1.nr1", [0.0] * len(GRID), []),
+        ] + list(extra)
+        noise_path = os.path.join(self.folder.name, f"noise_{letter}.raw")
+        transfer_path = os.path.join(self.folder.name, f"transfer_{letter}.dat")
+        write_raw(noise_path, devices)
+        rows = [[frequency, gain * 2, self.TX[row], 2.0, 1.0, level]
+                for row, frequency in enumerate(GRID)]
+        write_table(transfer_path, ["frequency", "te", "tx", "emf", "injected", "lo_level"], rows)
+        return noise_path, transfer_path
+
+    def run_noise(self, states, levels=(0.45, -0.45), temp_c=16.85, harmonics=3):
+        argv = ["noise"]
+        for (noise_path, transfer_path), level in zip(states, levels):
+            argv += ["--noise", noise_path, "--transfer", transfer_path, "--lo-level", str(level)]
+        argv += ["--lo-hz", "5.9e9", "--if-hz", "100e6", "--harmonics", str(harmonics),
+                 "--temp-c", str(temp_c), "--source", "rrfp,rrfn",
+                 "--front", "xdut.xgm", "--both", "xdut.xbias", "--load", "rif"]
+        return run(argv)
+
+    def test_known_noise_factor(self):
+        states = [self.state("a", 0.49), self.state("b", -0.49)]
+        status, figures = self.run_noise(states)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["noise_factor"], 10.0, delta=1e-3)
+        self.assertAlmostEqual(figures["nf_dsb_db"], 10.0, delta=1e-3)
+        self.assertAlmostEqual(figures["factor_front"], 3.0, delta=1e-4)
+        self.assertAlmostEqual(figures["factor_harmonics"], 1.0, delta=1e-4)
+        self.assertAlmostEqual(figures["factor_if"], 5.0, delta=1e-4)
+        self.assertAlmostEqual(figures["source_check"], 1.0, delta=1e-4)
+        self.assertAlmostEqual(figures["gain_est_db"],
+                               20 * math.log10(2 / math.pi * 2 * 2 * 1000 / 800), delta=1e-3)
+        self.assertAlmostEqual(figures["lo_level_b_v"], -0.49, delta=1e-6)
+        self.assertEqual(figures["negative_devices"], 0)
+
+    def test_source_referred_to_290_kelvin(self):
+        states = [self.state("a", 0.49, temp_c=85), self.state("b", -0.49, temp_c=85)]
+        status, figures = self.run_noise(states, temp_c=85)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["noise_factor"], 10.0, delta=1e-3)
+
+    def test_wrong_temperature_fails(self):
+        states = [self.state("a", 0.49), self.state("b", -0.49)]
+        status, _ = self.run_noise(states, temp_c=-40)
+        self.assertNotEqual(status, 0)
+
+    def test_states_are_averaged(self):
+        # state b with three times the IF noise of state a: 10 in the mean
+        for order in (("a", 1.0, "b", 3.0), ("a", 3.0, "b", 1.0)):
+            states = [self.state(order[0], 0.49, if_scale=order[1]),
+                      self.state(order[2], -0.49, if_scale=order[3])]
+            status, figures = self.run_noise(states)
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["factor_if"], 10.0, delta=1e-4)
+            self.assertAlmostEqual(figures["noise_factor"], 15.0, delta=1e-3)
+
+    def test_negative_device_left_out(self):
+        negative = [-2e-17] * len(GRID)
+        states = [self.state("a", 0.49, extra=[("n.xdut.xdac.x1.nsg13_hv_nmos", negative, [])]),
+                  self.state("b", -0.49)]
+        status, figures = self.run_noise(states)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["noise_factor"], 10.0, delta=1e-3)
+        self.assertEqual(figures["negative_devices"], 1)
+        self.assertLess(figures["factor_negative"], 0)
+
+    def test_nan_device_fails(self):
+        states = [self.state("a", 0.49, extra=[("n.xdut.xdac.x1.nsg13_hv_nmos", [float("nan")] * 8, [])]),
+                  self.state("b", -0.49)]
+        status, _ = self.run_noise(states)
+        self.assertNotEqual(status, 0)
+
+    def test_quiet_poly_resistors_fail(self):
+        states = [self.state("a", 0.49, rppd=0.0), self.state("b", -0.49, rppd=0.0)]
+        status, _ = self.run_noise(states)
+        self.assertNotEqual(status, 0)
+
+    def test_quad_held_the_other_way_fails(self):
+        states = [self.state("a", -0.49), self.state("b", -0.49)]
+        status, _ = self.run_noise(states)
+        self.assertNotEqual(status, 0)
+
+    def test_quad_not_held_fails(self):
+        states = [self.state("a", 0.2), self.state("b", -0.49)]
+        status, _ = self.run_noise(states)
+        self.assertNotEqual(status, 0)
+
+    def test_devices_not_adding_up_fails(self):
+        noise_path, transfer_path = self.state("a", 0.49)
+        with open(noise_path) as handle:
+            lines = handle.read().split("\n")
+        # the last value of the first point is onoise_spectrum
+        first_values = lines.index("Values:") + 1
+        count = int(lines[5].split(":")[1])
+        lines[first_values + count - 1] = "\t1.0e-10"
+        with open(noise_path, "w") as handle:
+            handle.write("\n".join(lines))
+        status, _ = self.run_noise([(noise_path, transfer_path)], levels=(0.45,))
+        self.assertNotEqual(status, 0)
+
+    def test_truncated_raw_fails(self):
+        noise_path, transfer_path = self.state("a", 0.49)
+        with open(noise_path) as handle:
+            text = handle.read()
+        with open(noise_path, "w") as handle:
+            handle.write(text[:len(text) - 200])
+        status, _ = self.run_noise([(noise_path, transfer_path)], levels=(0.45,))
+        self.assertNotEqual(status, 0)
+
+    def test_harmonic_off_the_grid_fails(self):
+        states = [self.state("a", 0.49), self.state("b", -0.49)]
+        status, _ = self.run_noise(states, harmonics=9)
+        self.assertNotEqual(status, 0)
+
+    def test_missing_file_fails(self):
+        noise_path, transfer_path = self.state("a", 0.49)
+        status, _ = self.run_noise([(noise_path + ".absent", transfer_path)], levels=(0.45,))
+        self.assertNotEqual(status, 0)
+
+
 if __name__ == "__main__":
     unittest.main()
