@@ -25,8 +25,8 @@ module sar_cal (
 
     // Reset
     // The flops reset from an inverted net rather than from the rst_n port.
-    // The co-simulation drives rst_n low before any process waits on it, and
-    // only the net's first evaluation then gives the flops an edge at time 0.
+    // A testbench that drives rst_n low before any process waits on it gives
+    // the flops an edge at time 0 only through this net's first evaluation.
     assign rst = ~rst_n;
 
     // Search state, falling edge
