@@ -12,7 +12,10 @@ the kit's models. The Gm stage, the quad and the output stage are drawn from
 the kit's PCells, and every testbench simulates their extracted netlists. The
 calibration logic is SystemVerilog, synthesised by Yosys into the kit's
 standard cells and simulated in the transistor testbenches as that gate
-netlist.
+netlist. It is also checked in Icarus against a real-number model of the
+macro (model/), whose terms are fitted from block simulations at each corner,
+and taken through the stock OpenROAD flow on ihp-sg13g2. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ## 1 Block diagram
 
@@ -165,6 +168,9 @@ are recorded in doc/design_review.rst.
 | `make startup-slow` | the start-up bench with a 20 us supply ramp at every corner |
 | `make crossings` | each block's shortest bench at the corner crossings |
 | `make iref-late` | the mixer with IREF 300 ns late |
+| `make sar` | the SAR's self-checking testbench around the model and its reset test, in Icarus |
+| `make flow` | the SAR logic through the OpenROAD flow on ihp-sg13g2, timed at the slow and fast Liberty corners with a 5% derate |
+| `make datasheet RUN_NAME=COMMIT` | the datasheet's data and curves from the sign-off run in build/signoff/akamix |
 | `make sar-netlist` | regenerates cells/sar_cal.spice from rtl/sar_cal.sv |
 | `make line-caps` | extracts the drawn access lines' capacitance |
 | `make core-png` | redraws doc/core.png from the drawn core |
@@ -175,25 +181,25 @@ are recorded in doc/design_review.rst.
 |---|---|
 | `signoff` | the project's sign-off. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. |
 | ngspice 45 | all benches |
-| Yosys with read_slang | the SAR gate netlist |
-| Icarus Verilog 13 (`iverilog`) | compiles the SAR RTL |
+| Yosys with read_slang | the SAR gate netlist and the flow's synthesis |
+| Icarus Verilog 13 (`iverilog`) | the SAR RTL, its testbenches and the real-number model |
+| OpenROAD flow scripts in `$FLOW_HOME`, `openroad` | the flow of the SAR logic |
 | KLayout Python module in `$PYTHON_EXE` | draws the core from the kit's PCells |
 | Magic | the access-line extraction (`make line-caps`); signoff runs its own |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models, PCells, standard cells, DRC and LVS decks |
-| python3 | the measurement script, the netlist writer and their tests |
+| python3 | the measurement scripts, the model fit, the netlist writer and their tests |
+| matplotlib | the datasheet curves only, installed by `make datasheet` into build/plotenv |
 
 ## 6 Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a block; `akamix.spice` is the top level with access lines and wire loads; `sar_cal.spice` is generated |
-| benches/ | ngspice decks, the board around the macro, the measurement script and the crossings configuration |
+| benches/ | ngspice decks, the board around the macro, the measurement script, the crossings configuration and the SAR testbenches |
 | rtl/ | SAR logic |
-| flow/ | synthesis of the SAR into kit cells and the netlist writer |
+| model/ | the real-number model, its Icarus run and the fit that the model bench runs |
+| flow/ | synthesis of the SAR into kit cells, the netlist writer, and the OpenROAD flow settings, constraints and timing bench |
 | layout/ | the drawing script of the core and its picture |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement script and the netlist writer, own test decks in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design failures and the picture of the drawn core |
-
-The real-number model (model/), the OpenROAD flow of the SAR and the SAR's
-own benches are not built yet and stand in `signoff/pending`.
+| doc/ | datasheet with its curves, data and plot script, design review, design failures |
