@@ -34,7 +34,7 @@ $(BUILD)/rtl/sar_cal.vvp: rtl/sar_cal.sv
 # ----------------------------------------------------------------------------
 $(BUILD)/flow/sar_cal_gates.json: rtl/sar_cal.sv flow/sar_cal_gates.tcl
 	@mkdir -p $(dir $@)
-	TMPDIR=/tmp yosys -q -c flow/sar_cal_gates.tcl -l $(BUILD)/flow/sar_cal_gates.log
+	TMPDIR=/tmp YOSYS_MAX_THREADS=1 yosys -q -c flow/sar_cal_gates.tcl -l $(BUILD)/flow/sar_cal_gates.log
 
 $(BUILD)/flow/sar_cal.spice: $(BUILD)/flow/sar_cal_gates.json flow/gates_spice.py flow/gate_models.spice
 	$(PYTHON) flow/gates_spice.py $< $(STDCELLS) --top sar_cal --style logic \
@@ -158,13 +158,19 @@ unit:
 
 CONFIGS := signoff/core.toml signoff/akamix.toml
 
+# At most four simulations at a time. With eight at once on an 8-core
+# machine (CI run on commit db50966) each ngspice run took 18 to 40 % more
+# CPU time than the same run alone, so the limit saves CPU time, not only
+# memory.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+
 test: rtl sar-netlist-check unit layout
 	@echo "---- open items (signoff/pending) ----"
 	@cat signoff/pending
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  log=$(BUILD)/signoff_$$(basename $$config .toml).log; \
-	  signoff run $$config | tee $$log; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config | tee $$log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	  tail -n 1 $$log | grep -qE '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \

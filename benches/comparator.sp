@@ -48,21 +48,21 @@ COUT   out 0 10f
 
 .control
 * ---- Offset search
-* Bisection over +-20 mV in a fixed 9 steps, 78 uV at the end. Each trial
+* Bisection over +-10 mV in a fixed 8 steps, 78 uV at the end. Each trial
 * holds one input for two decisions and reads OUT in the second reset
 * phase, so the trial also checks that the decision is held. The source
 * voltage is read back at the second decision, and a trial that applied
 * another input than it meant fails the run.
-let low = -20e-3
-let high = 20e-3
+let low = -10e-3
+let high = 10e-3
 let trial = 0
 let misapplied = 0
-while trial < 9
+while trial < 8
   let middle = (low + high)/2
   alterparam center = $&middle
   alterparam swing = 0
   reset
-  tran 5p 8.8n
+  tran 10p 8.8n
   let applied_wave = v(inp_source) - v(inn_source)
   meas tran applied find applied_wave at=5n
   if abs(applied - middle) > 1e-6
@@ -80,8 +80,8 @@ if misapplied > 0
   echo "Error: $&misapplied search trials applied another input than they meant"
 end
 let offset = (low + high)/2
-if abs(offset) > 19.9e-3
-  echo "Error: the offset lies outside the +-20 mV search range"
+if abs(offset) > 9.9e-3
+  echo "Error: the offset lies outside the +-10 mV search range"
 end
 let offset_mv = offset*1e3
 echo "offset_mv = $&offset_mv"
@@ -94,7 +94,7 @@ set offset_value = $&offset
 alterparam center = $&offset
 alterparam swing = 1e-3
 reset
-tran 2p 25n
+tran 4p 25n
 let level = v(vddl)[0]
 let threshold = level/2
 let settled_high = 0.9*level

@@ -1,7 +1,7 @@
 * conversion: gain at RF 2, 6 and 10 GHz and at 1 GHz IF, LO 0 dBm, RF -30 dBm
 * ----------------------------------------------------------------------------
 * The trim code is forced to 32 by override, so the calibration logic idles.
-* One transient holds the four tones in turn, 15 ns each, and each is
+* One transient holds the four tones in turn, 12.5 ns each, and each is
 * measured over the last 10 ns of its turn. IF 100 MHz with the LO on the
 * high side at 2 GHz and the low side at 6 and 10 GHz, then IF 1 GHz with
 * RF 6.9 GHz and LO 5.9 GHz.
@@ -36,26 +36,26 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(losp) v(losn) v(rfsp) v(rfsn)
-stop when time = 15n
-stop when time = 30n
-stop when time = 45n
-tran 1p 60n 0 4p
+stop when time = 12.5n
+stop when time = 25n
+stop when time = 37.5n
+tran 1p 50n 0 4p
 
-* 2 GHz from 15 ns
+* 2 GHz from 12.5 ns
 alter @vrfp[sin] = [ 0 14.142m 2.0g 0 ]
 alter @vrfn[sin] = [ 0 -14.142m 2.0g 0 ]
 alter @vlop[sin] = [ 0 0.4472 2.1g 0 ]
 alter @vlon[sin] = [ 0 -0.4472 2.1g 0 ]
 resume
 
-* 10 GHz from 30 ns
+* 10 GHz from 25 ns
 alter @vrfp[sin] = [ 0 14.142m 10.0g 0 ]
 alter @vrfn[sin] = [ 0 -14.142m 10.0g 0 ]
 alter @vlop[sin] = [ 0 0.4472 9.9g 0 ]
 alter @vlon[sin] = [ 0 -0.4472 9.9g 0 ]
 resume
 
-* 1 GHz IF from 45 ns
+* 1 GHz IF from 37.5 ns
 alter @vrfp[sin] = [ 0 14.142m 6.9g 0 ]
 alter @vrfn[sin] = [ 0 -14.142m 6.9g 0 ]
 alter @vlop[sin] = [ 0 0.4472 5.9g 0 ]

@@ -1,7 +1,8 @@
 * landing: calibration against an offset injected at X, stopped after DONE
 * ----------------------------------------------------------------------------
 * The mixer's start-up and calibration timeline without the code sweep and
-* the RF tone. A bench current from X- to X+ stands for an offset of
+* the RF tone, with the LO started 12 ns before RST_N instead of 20 ns to
+* save CPU time. A bench current from X- to X+ stands for an offset of
 * inject_lsb trim steps at the IF output. A step moves about 1.25 uA of unit
 * current from one side to the other; the runs at 1.25 uA a step gave 0.95
 * to 0.98 of the meant offset over the corners, so 1.29 uA is used. The
@@ -9,7 +10,7 @@
 * half-unit sink on, and the residual at the landed code after DONE.
 * ----------------------------------------------------------------------------
 
-.param frf=6.0g flo=5.9g arf=0 alo=0.4472 t_rf=0 t_lo=230n c_couple=10p
+.param frf=6.0g flo=5.9g arf=0 alo=0.4472 t_rf=0 t_lo=238n c_couple=10p
 .param inject_lsb=0
 
 * Supplies and reference
@@ -56,7 +57,7 @@ set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(done)
 + v(losp) v(losn) @iinj[current] v(xdut.xcmp.inpf) v(xdut.xcmp.innf) v(xdut.cmpl)
-tran 20p 282n 0 0.5n
+tran 20p 280.5n 0 0.5n
 
 let vif = v(ifp) - v(ifn)
 let vlosource = v(losp) - v(losn)

@@ -3,14 +3,14 @@
 * Supplies ramp in 20 ns with the LO off, so the simulator takes coarse
 * steps through the quiet bias phase, which lasts 210 ns from 90 % supply so
 * that a bias slower than the 200 ns start-up limit shows. The LO starts at
-* 230 ns. RST_N rises at 250 ns, while CLK is high, so the SAR arms at the
+* 242 ns. RST_N rises at 250 ns, while CLK is high, so the SAR arms at the
 * falling edge at 251 ns and decides at the six CLK rising edges from 253 ns.
 * DONE rises at 276.3 ns and the landed code is measured until 281 ns. Three
 * fixed codes are then forced for 4.5 ns each and released, and the RF tone
 * starts at 294.5 ns.
 * ----------------------------------------------------------------------------
 
-.param frf=6.0g flo=5.9g arf=14.142m alo=0.4472 t_rf=294.5n t_lo=230n c_couple=10p
+.param frf=6.0g flo=5.9g arf=14.142m alo=0.4472 t_rf=294.5n t_lo=242n c_couple=10p
 .param t_iref=0
 
 * Supplies and reference

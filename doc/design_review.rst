@@ -443,3 +443,49 @@ calibration): the search ran on the keep-alive bias with a trim step of
 0.73 mV instead of 1.10 mV, 16.2 mA of supply current and a gain of
 8.42 dB, and landed on the best code of that bias. The README states the
 RST_N rule that follows.
+
+4.6 Model bench under the planted if_amp fault
+----------------------------------------------
+
+The patch tests/faults/if_amp_feedback_short.patch (RF and RB of if_amp at
+half length) was applied to a copy of commit 07c9e6d, the core redrawn with
+``make layout``, and two benches run there. The conversion bench at fast_hot
+gave a gain of 2.23 dB at 6 GHz, so conv_gain misses as the fault entry
+expects. The model bench at tt, fitted from the changed blocks, followed
+the transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Design
+     - Under the fault
+   * - Transimpedance term
+     - 420.5 ohm
+     - 209.5 ohm
+   * - IF pole
+     - 5.9 GHz
+     - none in the band (fitted as flat)
+   * - Model gain at 6 GHz
+     - 9.19 dB
+     - 3.14 dB
+   * - Transistor gain at 6 GHz
+     - 9.18 dB
+     - 3.13 dB
+   * - Model gain less transistor gain
+     - +0.014 dB
+     - +0.014 dB
+   * - Trim step
+     - 1.108 mV
+     - 0.554 mV
+
+The design column is the model bench at tt on commit cf4057a.
+
+4.7 SAR timing through the OpenROAD flow
+----------------------------------------
+
+``make flow`` on commit 2aeb752 routes the SAR logic with no violation on a
+die of 101.5 um square (129 cells without fill) and gives a hold slack of
++0.146 ns at the fast Liberty corner and a setup slack of -0.926 ns at the
+slow one, from the comparator input. Failure note 32 gives the path, the
+three schedules timed on the routed design and why the row stays open.

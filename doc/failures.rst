@@ -374,3 +374,62 @@ which the specification's six decisions at 250 MHz and the CPU budget of
 the 33 whole-mixer runs in CI (about 1.85 CPU seconds for each
 nanosecond simulated with the LO running) do not allow. sar_setup_slack
 stays open in signoff/pending with its figure of -0.926 ns.
+
+33 A longer degeneration resistor shorted the drawn rf_gm
+=========================================================
+
+The first circuit fault for the model drew each rf_gm degeneration resistor
+9 um long instead of 4.5 um. layout/core.py places each resistor's lower
+head at a fixed height under its HBT, so the longer body ran into the
+emitter strap, the extraction joined the emitters to the tail, and the
+model bench's front block found 84 mA in each quad side. That was a broken
+drawing, not the sizing slip that was meant. The planted fault now halves
+the length of the if_amp RF and RB (tests/faults/if_amp_feedback_short.patch),
+whose straps follow the resistor heads, and it drops the conversion gain to
+2.2 dB at fast_hot.
+
+34 Model offset held an old value
+=================================
+
+The model computed the IF offset in an ``always @(*)`` block around a
+function call, which wakes only on the function's arguments (the code and
+the half-unit sink). A change of the pre-trim offset or the step alone left
+the comparator deciding on the old offset, and in the SAR testbench a
+search with the offset changed while RST_N was low landed on code 32 where
+21 was best. The block is now ``always_comb``, which also follows the
+variables that the function reads.
+
+35 A slightly peaking output stage broke the pole fit
+=====================================================
+
+Under the planted if_amp fault the output stage's transimpedance rose from
+209.5 ohm at 100 MHz to 210.6 ohm at 1 GHz, and the model bench stopped
+because its one-pole fit needs a falling response. A response that rises by
+less than 5% is now fitted as flat, with no pole in the band, and a larger
+rise still stops the bench.
+
+36 The flow hung in synthesis in CI
+===================================
+
+In the whole CI run on commit db50966 the flow bench did not finish within
+its 10 minutes, so sar_route, sar_setup_slack and sar_hold_slack had no
+value. The flow's log stopped in Yosys's ABC pass, which had written its
+output netlist, with no process using CPU time. Yosys runs ABC for each
+clock domain in parallel threads, and the same bench alone had finished
+three times in about 80 s. The bench now sets YOSYS_MAX_THREADS=1, as does
+the synthesis of the gate netlist for the transistor testbenches.
+
+37 CI over its CPU budget
+=========================
+
+The same CI run took 212.6 core-minutes against 180. With eight
+simulations at once on the 8-core machine each ngspice run took 18 to 40 %
+more CPU time than alone (174 s for a mixer run at tt against 147 s), and
+the third milestone added about 23 core-minutes of benches and faults. The
+sign-off now runs at most four simulations at a time, the LO starts 8 ns
+before RST_N in the mixer testbench and 12 ns in the landing testbench
+instead of 20 ns, the mixer's forced codes last 4.5 ns instead of 6 ns, the
+conversion testbench's tones 12.5 ns instead of 15 ns, and the comparator's
+offset search takes 8 steps over +-10 mV with a 10 ps step. Each change was
+checked against the earlier figures on single runs (gain within 0.01 dB,
+offsets within 0.02 mV, comparator offsets unchanged).

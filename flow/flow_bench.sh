@@ -34,6 +34,11 @@ rm -rf "$work" "$out/tmp"
 mkdir -p "$work" "$out/tmp"
 export TMPDIR=$out/tmp
 
+# Yosys runs ABC for each clock domain in parallel threads, and in a loaded
+# CI run one such run hung in synthesis until the bench timed out. One
+# thread keeps the flow serial and its netlist repeatable.
+export YOSYS_MAX_THREADS=1
+
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
      NUM_CORES=1 finish > "$out/flow.log" 2>&1; then
   tail -n 30 "$out/flow.log" >&2
