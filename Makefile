@@ -149,6 +149,9 @@ datasheet:
 	$(PLOTENV)/bin/python -c "import matplotlib" 2>/dev/null || $(PLOTENV)/bin/pip install -q matplotlib
 	$(PYTHON) doc/datasheet_plots.py extract $(RUN)/spec doc/data --run $(RUN_NAME)
 	$(PLOTENV)/bin/python doc/datasheet_plots.py plot doc/data doc
+	$(PYTHON) doc/datasheet_plots.py table $(RUN)/spec signoff/akamix.limits.toml signoff/akamix.toml \
+	  > $(BUILD)/datasheet_results.md
+	@echo "results table for doc/datasheet.md in $(BUILD)/datasheet_results.md"
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -13,6 +13,7 @@ import glob
 import os
 import re
 import sys
+import tomllib
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
@@ -138,6 +139,62 @@ def extract(spec, out, run_name):
 
 
 # ----------------------------------------------------------------------------
+# Results table
+# ----------------------------------------------------------------------------
+
+def rows_of(configs):
+    """Row name to (about, limit text, unit) from the sign-off configurations."""
+    rows = {}
+    for path in configs:
+        try:
+            with open(path, "rb") as handle:
+                config = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DataError(f"cannot read {path}: {error}")
+        for spec in config.get("spec", []):
+            limit = []
+            if "min" in spec:
+                limit.append(f"at least {spec['min']:g}")
+            if "max" in spec:
+                limit.append(f"at most {spec['max']:g}")
+            rows[spec["name"]] = (spec.get("about", spec["name"]), ", ".join(limit),
+                                  spec.get("unit", ""), spec.get("stretch", False))
+    return rows
+
+
+def results_table(spec, configs):
+    """Markdown table: each row's range of figures at each corner."""
+    rows = rows_of(configs)
+    found = {}
+    for record in csv.DictReader(read_text(os.path.join(spec, "values.csv")).splitlines()):
+        corner = re.split(r"[ ,]", record["where"], maxsplit=1)[0]
+        if corner not in CORNERS:
+            raise DataError(f"values.csv: corner of {record['where']!r} unknown")
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise DataError(f"values.csv: {record['row']} is {record['value']!r}")
+        found.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+    lines = ["| Row | Limit | tt | slow_cold | fast_hot |", "|---|---|---|---|---|"]
+    for name, (about, limit, unit, stretch) in rows.items():
+        label = about + (" (stretch)" if stretch else "")
+        if name not in found:
+            lines.append(f"| {label} | {limit} {unit} | not measured in this run | | |")
+            continue
+        cells = []
+        for corner in CORNERS:
+            values = found[name].get(corner)
+            if not values:
+                cells.append("")
+            elif min(values) == max(values):
+                cells.append(f"{values[0]:.4g}")
+            else:
+                cells.append(f"{min(values):.4g} to {max(values):.4g}")
+        lines.append(f"| {label} | {limit} {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------------
 
@@ -167,7 +224,7 @@ def plot(data, out):
         return fig, axes
 
     def save(fig, axes, name):
-        axes.legend(fontsize=7)
+        axes.legend(fontsize=6, ncol=2)
         fig.tight_layout()
         fig.savefig(os.path.join(out, f"{name}.png"))
         pyplot.close(fig)
@@ -221,6 +278,9 @@ def main(argv=None):
     pull.add_argument("spec", help="the spec folder of a sign-off run")
     pull.add_argument("out")
     pull.add_argument("--run", required=True, help="the run's name, as the commit it ran on")
+    summary = commands.add_parser("table")
+    summary.add_argument("spec", help="the spec folder of a sign-off run")
+    summary.add_argument("configs", nargs="+", help="the configurations whose rows it holds")
     draw = commands.add_parser("plot")
     draw.add_argument("data")
     draw.add_argument("out")
@@ -228,6 +288,8 @@ def main(argv=None):
     try:
         if arguments.command == "extract":
             extract(arguments.spec, arguments.out, arguments.run)
+        elif arguments.command == "table":
+            print(results_table(arguments.spec, arguments.configs))
         else:
             plot(arguments.data, arguments.out)
     except DataError as error:

@@ -86,5 +86,31 @@ class Extract(unittest.TestCase):
                 datasheet_plots.extract(spec, os.path.join(folder, "data"), "abc1234")
 
 
+class Results(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.spec = self.folder.name
+        write(os.path.join(self.spec, "limits.toml"),
+              '[[spec]]\nname = "gain"\nfigure = "b.g"\nmin = 6\nunit = "dB"\nabout = "Gain"\n'
+              '[[spec]]\nname = "slack"\nfigure = "f.s"\nmin = 0\nunit = "ns"\nabout = "Slack"\n')
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_ranges_by_corner(self):
+        write(os.path.join(self.spec, "values.csv"),
+              "row,where,value,unit,netlist\ngain,tt sample 1,9.5,dB,x\ngain,tt sample 2,9.1,dB,x\n"
+              "gain,fast_hot,8.4,dB,x\n")
+        text = datasheet_plots.results_table(self.spec, [os.path.join(self.spec, "limits.toml")])
+        self.assertIn("| Gain | at least 6 dB | 9.1 to 9.5 |  | 8.4 |", text)
+        self.assertIn("| Slack | at least 0 ns | not measured in this run |", text)
+
+    def test_unknown_corner_fails(self):
+        write(os.path.join(self.spec, "values.csv"),
+              "row,where,value,unit,netlist\ngain,typical,9.5,dB,x\n")
+        with self.assertRaises(DataError):
+            datasheet_plots.results_table(self.spec, [os.path.join(self.spec, "limits.toml")])
+
+
 if __name__ == "__main__":
     unittest.main()
