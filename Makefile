@@ -34,7 +34,7 @@ $(BUILD)/rtl/sar_cal.vvp: rtl/sar_cal.sv
 # ----------------------------------------------------------------------------
 $(BUILD)/flow/sar_cal_gates.json: rtl/sar_cal.sv flow/sar_cal_gates.tcl
 	@mkdir -p $(dir $@)
-	TMPDIR=/tmp YOSYS_MAX_THREADS=1 yosys -q -c flow/sar_cal_gates.tcl -l $(BUILD)/flow/sar_cal_gates.log
+	TMPDIR=/tmp yosys -q -c flow/sar_cal_gates.tcl -l $(BUILD)/flow/sar_cal_gates.log
 
 $(BUILD)/flow/sar_cal.spice: $(BUILD)/flow/sar_cal_gates.json flow/gates_spice.py flow/gate_models.spice
 	$(PYTHON) flow/gates_spice.py $< $(STDCELLS) --top sar_cal --style logic \

@@ -411,13 +411,16 @@ rise still stops the bench.
 36 The flow hung in synthesis in CI
 ===================================
 
-In the whole CI run on commit db50966 the flow bench did not finish within
-its 10 minutes, so sar_route, sar_setup_slack and sar_hold_slack had no
-value. The flow's log stopped in Yosys's ABC pass, which had written its
-output netlist, with no process using CPU time. Yosys runs ABC for each
-clock domain in parallel threads, and the same bench alone had finished
-three times in about 80 s. The bench now sets YOSYS_MAX_THREADS=1, as does
-the synthesis of the gate netlist for the transistor testbenches.
+In the CI runs on commits db50966 and c5b0c75 the flow bench did not finish
+within its 10 minutes, so sar_route, sar_setup_slack and sar_hold_slack had
+no value. The flow had stopped in Yosys's first ABC pass: yosys-abc, run
+with -s and fed through pipes, sat in poll on its input while Yosys waited
+for its output, both at no CPU time. Limiting Yosys to one thread
+(YOSYS_MAX_THREADS=1, tried on c5b0c75) did not help. The same bench
+finished in about 80 s when run by hand, and a run of signoff alone under
+env -i hung as CI did. Runs with one variable added at a time showed that
+TERM decides it: unset or dumb hangs, xterm finishes. The bench now runs the
+flow with TERM=xterm.
 
 37 CI over its CPU budget
 =========================

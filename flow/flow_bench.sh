@@ -34,10 +34,10 @@ rm -rf "$work" "$out/tmp"
 mkdir -p "$work" "$out/tmp"
 export TMPDIR=$out/tmp
 
-# Yosys runs ABC for each clock domain in parallel threads, and in a loaded
-# CI run one such run hung in synthesis until the bench timed out. One
-# thread keeps the flow serial and its netlist repeatable.
-export YOSYS_MAX_THREADS=1
+# Yosys drives yosys-abc through pipes, and with TERM unset or dumb (as
+# under env -i in CI) the two wait on each other in the first ABC pass
+# until the bench times out. The flow runs with TERM=xterm for that reason.
+export TERM=xterm
 
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
      NUM_CORES=1 finish > "$out/flow.log" 2>&1; then
