@@ -31,7 +31,10 @@ ROV5  OVR5 HIGH 1k
 .include $ROOT/cells/akamix.spice
 .include $ROOT/cells/sar_cal.spice
 
-.options method=gear reltol=1e-3 xtrtol=7 klu
+* The operating point of fast_hot seed 5 failed through gmin and source
+* stepping. 1 Tohm from every node to ground (1 pA a volt) lets it
+* converge and changes no figure that the deck reads.
+.options method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e12
 .control
 set noaskquit
 set wr_singlescale

@@ -29,11 +29,19 @@ XCLKBUF CLKL  CLKB  VDDL VSS  sg13g2_inv_4                        ; drives 22 um
 
 XMSHN1  SHB   CLKL  VSS  VSS  sg13_hv_nmos w=8u    l=0.45u ng=2    ; 4x the pull-up at 1.14 V gate
 XMSHN2  SH    CLKB  VSS  VSS  sg13_hv_nmos w=6u    l=0.45u ng=2    ; reset edge, less critical
-XMSHP1  SHB   SH    VCC  VCC  sg13_hv_pmos w=0.5u  l=0.45u ng=1    ; weak so the 1.2 V side wins
-XMSHP2  SH    SHB   VCC  VCC  sg13_hv_pmos w=0.5u  l=0.45u ng=1    ; matches XMSHP1
+XMSHP1  SHB   SH    VCC  VCC  sg13_hv_pmos w=0.7u  l=0.45u ng=1    ; weak so the 1.2 V side wins, wide enough for the reset edge
+XMSHP2  SH    SHB   VCC  VCC  sg13_hv_pmos w=0.7u  l=0.45u ng=1    ; matches XMSHP1
 
+* SHB rises through XMSHP1 alone, so its width sets the reset edge. At
+* 0.5 um the reset came 1.14 ns after CLK fell with ss MOS at 27 C, the
+* latch was still 0.15 V out of balance at the next evaluation, and it
+* repeated its last decision. 0.7 um brings the edge about 0.18 ns earlier
+* and cuts what the last decision leaves at the filter from 1.4 to 0.9 mV
+* at fast_hot; 1 um slows the evaluation edge and raises the offset sigma
+* at fast_hot to 1.8 mV.
+*
 * CLKH must rise as soon as SHB starts to fall, so its driver is skewed to
-* a high threshold. The reset edge comes 0.6 to 1.1 ns after CLK falls.
+* a high threshold. The reset edge comes 0.8 to 1.0 ns after CLK falls.
 XMCKN   CLKH  SHB   VSS  VSS  sg13_hv_nmos w=1.5u  l=0.45u ng=1    ; reset edge only, a quarter of XMCKP
 XMCKP   CLKH  SHB   VCC  VCC  sg13_hv_pmos w=6u    l=0.45u ng=2    ; drives 12 um of reset gate
 
@@ -58,7 +66,7 @@ XMLPN   OUTP  OUTM  VCC  VCC  sg13_hv_pmos w=6u    l=0.6u  ng=2    ; matches XML
 
 * ---- Reset and equalizer ---------------------------------------------------
 
-* The reset phase lasts 0.9 to 1.4 ns after the late reset edge. Both sides
+* The reset phase lasts 1.0 to 1.2 ns after the late reset edge. Both sides
 * must be back at VCC well before the next evaluation, or the last decision
 * is remembered. Wider reset devices inject more channel charge at release,
 * so they are no wider than that needs.

@@ -372,8 +372,28 @@ and the DAC and comparator filter about 2 ns, so no split of the period
 closes. The schedule that closes triples the calibration to 18 periods,
 which the specification's six decisions at 250 MHz and the CPU budget of
 the 33 whole-mixer runs in CI (about 1.85 CPU seconds for each
-nanosecond simulated with the LO running) do not allow. sar_setup_slack
-stays open in signoff/pending with its figure of -0.926 ns.
+nanosecond simulated with the LO running) do not allow.
+
+The slack closes within one period only if the comparator decides in
+about 0.87 ns at slow_cold. Three faster sizings of the comparator were
+simulated on its block testbench (``signoff sim signoff/akamix.toml
+comparator``, 30 mismatch samples, on commit f7eb3db with the changes
+named):
+
+* tail 40 um instead of 14 um and latch devices 0.45 um long instead of
+  0.6 um: 1.19 ns at slow_cold, worst of 30, but an offset sigma of
+  2.91 mV at fast_hot against 2 mV;
+* tail switched by the 3.3 V clock instead of the 1.2 V one, 14 um and
+  7 um wide, with a PMOS across the latch outputs in reset (note 38):
+  about 1.25 and 1.30 ns at slow_cold with no mismatch, and an offset
+  sigma of 2.16 and 2.39 mV at fast_hot;
+* tail 28 um with the up-shifter pull-ups at 1 um: 1.45 ns at slow_cold,
+  worst of 30, and 2.31 mV at fast_hot.
+
+A wider or earlier tail lowers the gain that the input pair integrates
+before the latch takes over, so the latch's mismatch counts for more. None
+of the three comes near 0.87 ns while keeping the offset row.
+sar_setup_slack stays open in signoff/pending with its figure.
 
 33 A longer degeneration resistor shorted the drawn rf_gm
 =========================================================
@@ -436,3 +456,32 @@ conversion testbench's tones 12.5 ns instead of 15 ns, and the comparator's
 offset search takes 8 steps over +-10 mV with a 10 ps step. Each change was
 checked against the earlier figures on single runs (gain within 0.01 dB,
 offsets within 0.02 mV, comparator offsets unchanged).
+
+38 The comparator repeated its last decision at ss and 27 C
+============================================================
+
+At the corner crossing with ss MOS, bcs passives and 3.3 V at 27 C
+(``make crossings``, design review section 4.4), 3 of the comparator's 5
+decisions at 0.5 mV from its offset came out wrong: OUT stayed low while
+the input alternated. The latch's reset edge comes through the clock
+up-shifter, whose node SHB rises only through a 0.5 um hv PMOS. There it
+came 1.14 ns after CLK fell, the losing output was still 0.15 V below the
+other at the next evaluation, and the latch repeated its decision. The
+same happened with ss MOS at 27 C and 3.135 V.
+
+A PMOS across the latch outputs during reset mended the case but raised
+what the last decision leaves at the filtered input from 1.4 to 2.5 mV at
+fast_hot, and the injected offsets then all landed one code off there.
+Pull-ups of 1 um cut that residue to 0.65 mV but raised the offset sigma
+at fast_hot to 1.80 mV and slowed the evaluation edge. The pull-ups are
+now 0.7 um: the reset edge comes about 0.18 ns earlier, the residue at
+fast_hot is 0.87 mV, every crossing decides, and the offset sigma is
+1.19 to 1.73 mV over the three corners. The case is kept as the row
+cmp_decision_warm (ss, 3.135 V, 27 C), 1.97 ns against 2 ns.
+
+With ss MOS at 85 C and 3.135 V, a point that the specification's corners
+and crossings do not name, the decision takes 2.05 to 2.24 ns, past the
+2 ns clk-high phase. The sizings of note 32 that would bring it in raise
+the offset at fast_hot over its limit, so the point is listed in
+signoff/pending as comparator_slow_hot.
+

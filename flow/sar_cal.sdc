@@ -35,10 +35,16 @@ set_load 0.020 [get_ports done]
 #
 #   clk to cmp_clk, the gate and its buffers    0.50 ns   budget, held below
 #   sg13g2_buf_4 rising, 20 fF                  0.23 ns
-#   comparator CLK to OUT settled               1.80 ns   cmp_decision row, slow_cold, worst of 30
+#   comparator CLK to OUT settled               1.81 ns   cmp_decision row, slow_cold, worst of 30
 #   sg13g2_buf_1 rising or falling, 3 fF        0.16 ns
 #                                               -------
-#                                               2.69 ns
+#                                               2.70 ns
+#
+# The comparator is slower with ss MOS at a warmer temperature: 1.97 ns at
+# 27 C and 3.135 V (cmp_decision_warm row), and no decision within the
+# 2 ns half-period at 85 C and 3.135 V. The figure above is the decision
+# row's, so the slack that this file gives at the slow Liberty corner is an
+# upper bound.
 #
 # The least delay counts the two buffers in the fast Liberty at 0.05 ns
 # slew (0.075 and 0.049 ns) and takes the gate and the comparator as zero.
@@ -47,7 +53,7 @@ set_load 0.020 [get_ports done]
 set cmp_clk_budget 0.50
 set_max_delay $cmp_clk_budget -from [get_ports clk] -to [get_ports cmp_clk]
 set_max_transition 0.2 [get_ports cmp_clk]
-set_input_delay -max [expr {$cmp_clk_budget + 0.23 + 1.80 + 0.16}] -clock clk [get_ports cmp]
+set_input_delay -max [expr {$cmp_clk_budget + 0.23 + 1.81 + 0.16}] -clock clk [get_ports cmp]
 set_input_delay -min 0.12 -clock clk [get_ports cmp]
 
 # ---- Trim code -------------------------------------------------------------
