@@ -185,7 +185,9 @@ targets of section 4.
        the line fitted to the forced codes.
      - unit tests with landings six codes below and above the best code;
        cal_landing in ``ci``: 0 or 1 code at every corner; with mismatch, 0 to 2
-       codes over the seeds.
+       codes over the seeds. In the CI run on commit b3f1ed7: 0 or 1 code
+       at every corner, and 0 to 3 codes over the seeds (3 at slow_cold
+       seed 9, which left -3.54 mV).
    * - L3
      - Comparator offset 2.3 to 3.3 mV sigma set the residual.
      - serious
@@ -193,10 +195,13 @@ targets of section 4.
        current was the largest term), input pair 80 um by 1.5 um, larger
        latch and reset devices, a one-finger equalizer and a 0.24 pF filter
        capacitor that keeps the 0.29 ns time constant (failure notes 29,
-       30).
+       30); from commit d8d61bf, up-shifter pull-ups of 0.7 um for an
+       earlier reset edge (failure note 38).
      - own rows cmp_offset (30 samples, sigma, at most 2 mV) and
        cmp_decision (at most 2 ns) at every corner in ``ci``: sigma 1.42, 1.19 and 1.66 mV at tt, slow_cold and
-       fast_hot, decision within 1.80 ns.
+       fast_hot, decision within 1.80 ns. In the CI run on commit b3f1ed7:
+       sigma 1.46, 1.19 and 1.73 mV, decision within 1.81 ns, and
+       cmp_decision_warm (ss, 27 C, 3.135 V) 1.97 ns.
    * - L4
      - Start-up headroom: the quad reached 2.29 V during the ramp and the
        mirror npn 3.41 V with IREF late.
@@ -294,22 +299,28 @@ findings, given below as W1 to W5.
        (1.2 mV).
      - ripple_2g in ``ci``: 1.53 to 8.49 mV over 29 of the 30 runs (one stopped in its
        operating point). Unmet, in signoff/pending with the
-       attempts of failure note 26.
+       attempts of failure note 26. In the CI run on commit b3f1ed7, with
+       the deck's operating point converging at fast_hot seed 5: 1.54 to
+       9.86 mV over all 30 runs.
    * - W4
      - CI's CPU time would exceed 180 core-minutes.
      - serious
      - Landing runs as a calibration-only deck, the 2 GHz ripple as a 16 ns
        deck, long cases as make targets, three forced codes in the mixer
-       instead of five, faults on the start-up deck and LVS.
-     - CPU time of ``ci``: 170.9 core-minutes, 22 min 14 s on 8 cores.
+       instead of five, faults on short decks, at most four simulations at
+       a time, and the shorter windows of failure note 37.
+     - CPU time of the CI run on commit b3f1ed7: 151.8 core-minutes,
+       40 min 56 s on 8 cores.
    * - W5
      - No fault showed the model's fit following a changed block.
      - serious
-     - Two of the five faults are built: a wrong-bus strap in the drawn
-       if_amp that LVS catches, and a start-up follower removed from the
-       bias that vce_ramp catches. The model faults come with the model.
-     - fault runs of ``ci``: the start-up fault caught by vce_ramp, the layout fault
-       by LVS. The other three are in signoff/pending.
+     - Five faults: a wrong-bus strap in the drawn if_amp, a start-up
+       follower removed from the bias, the if_amp RF and RB at half length
+       (a block the model is fitted from), a SAR search that stops a
+       decision early, and a model pole taken at the RF frequency.
+     - fault runs of the CI run on commit b3f1ed7: caught by LVS, vce_ramp,
+       conv_gain, sar_bench and model_gain. The model bench under the
+       if_amp fault is in section 4.6.
 
 4 Runs outside CI
 =================
@@ -422,15 +433,27 @@ the emitter names were drawn, and the comparator on d1dc27e.
      - 0.06
      - 0.20
      - 0.06
-   * - Comparator decision (ns)
+   * - Comparator decision (ns), up-shifter pull-ups 0.5 um
      - 1.33
      - 1.46
      - 1.12
      - fails
+   * - Comparator decision (ns), up-shifter pull-ups 0.7 um
+     - 1.33
+     - 1.46
+     - 1.14
+     - 1.74
 
-Every figure holds its limit but the comparator's at fast_passives, where 3
-of its 5 decisions at 0.5 mV from the offset came out wrong. That case is
-listed as crossings in signoff/pending. The trim DAC bench gave a unit
+With the comparator as first drawn, every figure held its limit but the
+comparator's at fast_passives, where 3 of its 5 decisions at 0.5 mV from
+the offset came out wrong: a late reset edge left the latch repeating its
+last decision (failure note 38). With the up-shifter pull-ups widened to
+0.7 um, run with ``signoff sim benches/crossings.toml comparator`` on
+commit b3f1ed7, every crossing decides, and the case is
+kept in CI as the row cmp_decision_warm (ss MOS, 27 C, 3.135 V). The same
+comparator with ss MOS at 85 C and 3.135 V, a point outside the crossings
+above, decides in 2.05 to 2.24 ns, past the 2 ns clk-high phase; it is
+listed in signoff/pending as comparator_slow_hot. The trim DAC bench gave a unit
 current of 1.20 to 1.23 uA and a range of 151 to 155 uA at the four
 crossings, and the logic_if bench a clock delay of 0.07 to 0.11 ns; neither
 has a limit of its own.

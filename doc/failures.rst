@@ -393,7 +393,9 @@ named):
 A wider or earlier tail lowers the gain that the input pair integrates
 before the latch takes over, so the latch's mismatch counts for more. None
 of the three comes near 0.87 ns while keeping the offset row.
-sar_setup_slack stays open in signoff/pending with its figure.
+sar_setup_slack stays open in signoff/pending with its figure: in the CI
+run on commit b3f1ed7, with the comparator's 1.81 ns, -0.930 ns at the slow
+Liberty corner and -0.780 ns at the fast one.
 
 33 A longer degeneration resistor shorted the drawn rf_gm
 =========================================================
@@ -478,6 +480,16 @@ now 0.7 um: the reset edge comes about 0.18 ns earlier, the residue at
 fast_hot is 0.87 mV, every crossing decides, and the offset sigma is
 1.19 to 1.73 mV over the three corners. The case is kept as the row
 cmp_decision_warm (ss, 3.135 V, 27 C), 1.97 ns against 2 ns.
+
+The change moved one mismatch seed's landing. In the CI run on commit
+b3f1ed7, slow_cold seed 9 landed on code 32, 3 codes from its best code 29,
+and left -3.54 mV. The same ten seeds on commit f7eb3db (``signoff sim
+signoff/akamix.toml mixer --corner slow_cold``) landed that seed on code 31,
+2 codes off with -1.36 mV: the first decision, taken about 3 codes from the
+answer, went the other way. On that seed the comparator's offset and the
+LO ripple that it samples add up to 2 to 3 mV at its decisions; which of
+the two dominates was not measured. The other nine seeds landed on the same
+codes within 0.1 mV, and the offset row holds within 8 mV on every seed.
 
 With ss MOS at 85 C and 3.135 V, a point that the specification's corners
 and crossings do not name, the decision takes 2.05 to 2.24 ns, past the

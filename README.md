@@ -36,79 +36,85 @@ and taken through the stock OpenROAD flow on ihp-sg13g2. The datasheet is
 
 ## 2 Results
 
-The figures below come from the CI run of `.ci/run` on commit a61dd4c in a
-fresh clone with an empty HOME (`make test`, which runs `signoff run` on
-signoff/core.toml and signoff/akamix.toml). The later commits change only
-the documents. Every testbench simulates the extracted netlists of rf_gm,
-lo_quad and if_amp (C only) with the other blocks as schematics, which is
-why signoff writes 'met on the schematic'. The corners are tt (3.3 V, 27 C),
-slow_cold (ss, 3.135 V, -40 C, passives and HBT wcs) and fast_hot (ff,
-3.465 V, 85 C, passives and HBT bcs). Rows with samples cover ten fixed
-mismatch seeds a corner (30 for the comparator). The table gives each row,
-its limit, the worst figure and where it fell, and the range over the runs.
+The short table below gives the specification's rows, and the one own row
+that is not met, from the CI run of `.ci/run` on commit b3f1ed7 in a fresh clone with an empty HOME
+(`make test`, which runs `signoff run` on signoff/core.toml and
+signoff/akamix.toml). rf_gm, lo_quad and if_amp are simulated from their
+extracted layout and the other blocks from their schematics, which is why
+signoff writes 'met on the schematic'. The corners are tt (3.3 V, 27 C),
+slow_cold (ss, 3.135 V, -40 C) and fast_hot (ff, 3.465 V, 85 C), and the
+offset rows cover ten fixed mismatch seeds a corner. Every row at every
+corner, the model's terms and the curves are in the datasheet,
+[doc/datasheet.md](doc/datasheet.md).
 
-| Row | Limit | Worst | Range | Status |
-|---|---|---|---|---|
-| Whole macro converts a 6 GHz tone after start-up calibration, typical | at least 6 dB | 9.16 dB, tt | 9.16 | met on the schematic |
-| Whole macro converts a 6 GHz tone after start-up calibration, every corner | at least 6 dB | 8.37 dB, fast_hot | 8.37 to 9.86 | met on the schematic |
-| Conversion gain at 6 GHz RF, 100 MHz IF, 0 dBm LO | at least 6 dB | 8.39 dB, fast_hot | 8.39 to 9.88 | met on the schematic |
-| Gain at 10 GHz less gain at 2 GHz | at least -2.5, at most 2.5 dB | -0.605 dB, fast_hot | -0.605 to -0.522 | met on the schematic |
-| RF port S11, worst from 2 to 10 GHz | at most -10 dB | -18.1 dB, fast_hot | -19.9 to -18.1 | met on the schematic |
-| Differential IF DC offset after calibration, every corner and mismatch seed | at least -8, at most 8 mV | -2.36 mV, fast_hot sample 9 | -2.36 to 1.86 | met on the schematic |
-| Differential IF DC offset before trim, within the trim range | at least -31, at most 31 mV | -15.5 mV, fast_hot sample 5 | -15.5 to 12.9 | met on the schematic |
-| Calibrated code against the best code, six decisions at 250 MHz | at most 1 codes | 1 codes, slow_cold | 0 to 1 | met on the schematic |
-| Current from both supplies, typical | at most 28 mA | 22.4 mA, tt | 22.4 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage, LO 0 dBm and RF -8 dBm | at most 1.5 V | 1.45 V, slow_cold | 1.33 to 1.45 | met on the schematic |
-| Model gain at 6 GHz less transistor gain at 6 GHz | at least -0.5, at most 0.5 dB | | | not measured |
-| Phase margin of the shunt-feedback output stage loop | at least 45 deg | 80.1 deg, slow_cold | 80.1 to 80.5 | met on the schematic |
-| Bias settled within 1% after the supplies reach 90% | at most 200 ns | 33.6 ns, slow_cold | 32.1 to 33.6 | met on the schematic |
-| Self-checking SAR bench around the model | at most 0 count | | | not measured |
-| Outputs unknown after reset | at most 0 count | | | not measured |
-| Routing violations of the SAR logic | at most 0 count | | | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | | | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | | | not measured |
-| Double-sideband noise figure at 6 GHz, estimate from .noise | at most 12 dB | | | not measured (stretch) |
-| Input 1 dB compression point, typical, schematic | at least -8 dBm | | | not measured (stretch) |
-| Trim step, so that 31.5 codes cover the 31 mV offset range | at least 0.984 mV | 1 mV, fast_hot | 1 to 1.21 | met on the schematic |
-| Gain at 1 GHz IF less gain at 100 MHz IF, RF 6.9 and 6 GHz, LO 5.9 GHz | at least -1, at most 1 dB | -0.239 dB, slow_cold | -0.239 to -0.122 | met on the schematic |
-| Calibration landing with offsets injected just below major code transitions | at most 1 codes | 1 codes, slow_cold inject_lsb=15.6 | 0 to 1 | met on the schematic |
-| Half the LO ripple at the comparator input, 2.000 GHz LO: 8 mV less three comparator sigmas, half a step and the DAC step error | at most 1.2 mV | | | not measured |
-| Comparator input error 2 ns after a trim code step | at most 0.25 mV | 0.207 mV, slow_cold | 0.0531 to 0.207 | met on the schematic |
-| Highest npn13G2 Vce from the 20 ns supply ramp, IREF on time | at most 1.5 V | 1.34 V, fast_hot | 1.29 to 1.34 | met on the schematic |
-| Highest npn13G2 Vce with VCC up and IREF 300 ns late | at most 1.5 V | 1.45 V, fast_hot | 1.25 to 1.45 | met on the schematic |
-| Highest npn13G2 Vce from the supply ramp with IREF absent | at most 1.5 V | 1.45 V, fast_hot | 1.25 to 1.45 | met on the schematic |
-| SAR gate netlist lands on code 45 for a +13.5 LSB offset | at least 45, at most 45 code | 45 code, tt | 45 | met on the schematic |
-| SAR gate netlist lands on code 12 for a -19.5 LSB offset | at least 12, at most 12 code | 12 code, tt | 12 | met on the schematic |
-| Comparator offset sigma, latch and kickback included | at most 2 mV | 1.66 mV, fast_hot, sigma of 30 samples | 1.19 to 1.66 | met on the schematic |
-| Clock edge to OUT settled at VDDL levels, 0.5 mV from the offset, both polarities | at most 2 ns | 1.8 ns, slow_cold sample 28 | 1.2 to 1.8 | met on the schematic |
+| Row | Limit | Worst, corner | Status |
+|---|---|---|---|
+| Conversion gain at 6 GHz RF, 100 MHz IF, 0 dBm LO, extracted core | at least 6 dB | 8.39 dB, fast_hot | met |
+| Whole macro converts a 6 GHz tone after start-up calibration | at least 6 dB | 8.35 dB, fast_hot | met |
+| Gain at 10 GHz less gain at 2 GHz | within 2.5 dB | -0.61 dB, fast_hot | met |
+| RF port S11, 2 to 10 GHz | at most -10 dB | -18.1 dB, fast_hot | met |
+| IF offset after calibration, every corner and seed | within 8 mV | -3.54 mV, slow_cold seed 9 | met |
+| IF offset before trim, within the trim range | within 31 mV | -15.5 mV, fast_hot seed 5 | met |
+| Calibrated code against the best code, six decisions at 250 MHz | at most 1 code | 1 code, slow_cold | met |
+| Supply current from both supplies, tt | at most 28 mA | 22.4 mA | met |
+| Highest npn13G2 collector-emitter voltage | at most 1.5 V | 1.45 V, slow_cold | met |
+| Model gain less transistor gain at 6 GHz | within 0.5 dB | +0.014 dB, slow_cold | met |
+| SAR self-checking testbench failures, unknown outputs after reset | 0 | 0, 0 | met |
+| SAR routing violations, hold slack | 0, at least 0 ns | 0, +0.146 ns (fast Liberty) | met |
+| SAR setup slack, slow and fast Liberty, 5% derate | at least 0 ns | -0.930 ns (slow Liberty) | not met, in signoff/pending |
+| Half the 2.000 GHz LO ripple at the comparator input (own row) | at most 1.2 mV | 9.86 mV, fast_hot seed 5 | not met, in signoff/pending |
+| Noise figure, double sideband, 6 GHz, estimate from .noise (stretch) | at most 12 dB | 15.1 dB, fast_hot | not met, gates nothing |
+| Input 1 dB compression point, tt (stretch) | at least -8 dBm | -3.33 dBm | met |
 
-The row ripple_2g was not measured as a whole because one of its 30 runs
-(fast_hot seed 5) stopped in its operating point. Over the 29 runs that
-finished, half the ripple's peak-to-peak was 1.79 to 8.49 mV at tt, 1.53 to
-7.43 mV at slow_cold and 2.09 to 7.72 mV at fast_hot, against 1.2 mV. It
-stands unmet in signoff/pending with the attempts of failure note 26; with
-the same 2.000 GHz LO, `make ripple-2g` trimmed the ten seeds to -2.0 to
-+1.0 mV at tt, -2.5 to +1.5 mV at slow_cold and -3.2 to +2.1 mV at fast_hot
-(design review, section 4.2). The rows that have no bench yet (the model, the SAR's own benches
-and its flow) stand in signoff/pending too.
+The run ended in `SIGNOFF PASS core` and `SIGNOFF OPEN akamix (not
+signed off)`: 30 of the 32 rows of signoff/akamix.toml were met, and the
+two that were not, sar_setup_slack and ripple_2g, stand in signoff/pending
+with the three or more attempts of the design failures document (notes 26
+and 32). signoff/pending also lists the comparator with ss MOS at 85 C and
+3.135 V, where it decides 2.05 to 2.24 ns after its clock edge, past the
+2 ns clk-high phase (failure note 38); that point lies outside the
+specification's corners and crossings and no row runs it.
 
 The drawn core passes the kit's KLayout DRC deck and LVS (Magic and netgen)
-in signoff/core.toml, whose rows are below, and the planted layout fault
-(tests/faults/layout_rb_wrong_bus.patch) is caught by LVS. The planted
-start-up fault (tests/faults/startup_no_lo_follower.patch) is caught by
-vce_ramp.
+in signoff/core.toml. The five planted faults are caught: a wrong-bus strap
+in the drawn if_amp by LVS, a start-up follower removed from the bias by
+vce_ramp, the if_amp RF and RB at half length by conv_gain (with the model
+bench under it following the transistors, design review section 4.6), a
+SAR that stops a decision early by its self-checking testbench, and a
+model pole taken at the wrong frequency by model_gain.
 
-| Row | Limit | Worst | Range | Status |
-|---|---|---|---|---|
-| rf_gm differential transconductance at 10 GHz, collectors held | at least 10 mS | 10.5 mS, slow_cold | 10.5 to 12.1 | met |
-| lo_quad drawn area, so that it spans rf_gm and stays beside if_amp | at most 4500 um2 | 3848 um2, the bounding box of lo_quad | 3848 | met |
-| if_amp drawn area | at most 16000 um2 | 1.232e+04 um2, the bounding box of if_amp | 1.232e+04 | met |
+That CI run took 151.8 core-minutes of CPU (user 150 min 37 s, system
+69 s) and 40 min 56 s on 8 cores, read by `/usr/bin/time -v` around
+`.ci/run`. That is under the 180 core-minutes that a 2-core machine can
+finish within CI's 120 minutes. One mixer run at tt on the extracted core
+took 2 min 58 s in that run, from the times of its run folder's files.
 
-That CI run took 22 min 14 s on 8 cores and 170.9 core-minutes of CPU
-(user 170 min 4 s, system 52 s), under the 180 core-minutes that a 2-core
-machine can finish within CI's 120 minutes. One mixer run at tt on the
-extracted core took 2 min 45 s of CPU (`signoff sim signoff/akamix.toml
-mixer --corner tt --samples 0` on commit b0e99a4).
+The table below gives each bench's time in that run, summed over its runs,
+each run's wall time read from the times of its run folder's files. Each
+run is one single-threaded simulation or tool, four at a time on 8 cores,
+so its wall time is close to its CPU time and a little above it: the
+benches sum to 140.0 minutes and the runs of the four faults of
+signoff/akamix.toml to 17.6 minutes, 157.6 in all against the
+151.8 core-minutes that `/usr/bin/time` measured for the whole of CI.
+
+| Bench | Runs | Summed run time (min) | Longest run (s) |
+|---|---|---|---|
+| mixer | 33 | 83.3 | 212 |
+| landing | 12 | 18.9 | 106 |
+| comparator | 90 | 12.5 | 12 |
+| ripple | 30 | 6.8 | 17 |
+| conversion | 3 | 6.0 | 141 |
+| model | 3 | 3.0 | 70 |
+| compression | 1 | 2.7 | 159 |
+| startup_vce | 3 | 2.3 | 46 |
+| headroom | 3 | 1.6 | 35 |
+| flow | 1 | 1.3 | 78 |
+| dac_step | 3 | 0.8 | 18 |
+| noise | 3 | 0.4 | 13 |
+| comparator_warm | 1 | 0.1 | 7 |
+| stability, s11 | 6 | 0.2 | 3 |
+| sar, sar_gates | 2 | below 0.1 | 1 |
+| all benches | 194 | 140.0 | |
 
 The picture below shows the drawn rf_gm, lo_quad and if_amp, from left to
 right, as `make core-png` draws it (layout/core_png.py).

@@ -1,0 +1,189 @@
+# akamix datasheet
+
+akamix is a wideband active downconversion mixer macro on IHP SG13G2. It
+converts RF and LO from 2 to 10 GHz to an IF from DC to 1 GHz with about
+9 dB of conversion gain that stays within 0.6 dB across the RF band, and it
+nulls its own IF offset at start-up with a 6-bit trim DAC, a StrongARM
+comparator and a SAR search. The signal path is an emitter-degenerated
+npn13G2 pair behind a 50 ohm termination, an npn13G2 switching quad and a
+shunt-feedback output stage with emitter followers, so no node that carries
+RF is at high impedance and the gain does not fall at the top of the band.
+
+## 1 Pins
+
+The macro pins are listed in the table below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFP, RFN | in | RF, 2 to 10 GHz, 50 ohm a side, AC-coupled (at most 10 pF) |
+| LOP, LON | in | LO, 2 to 10 GHz, 0 dBm, 50 ohm a side, AC-coupled (at most 10 pF) |
+| IFP, IFN | out | IF, DC to 1 GHz, DC-coupled into 500 ohm differential and 0.5 pF a pin |
+| IREF | in | 100 uA reference current sunk into the macro |
+| CLK | in | calibration clock, 250 MHz, 1.2 V logic |
+| RST_N | in | starts the calibration when it rises |
+| DONE | out | high after the sixth decision |
+| TRIM[5:0] | out | trim code in use |
+| OVR_EN, OVR[5:0] | in | force the trim code |
+| VCC | supply | 3.135 to 3.465 V |
+| VDDL | supply | 1.14 to 1.26 V |
+| VSS | supply | ground |
+
+## 2 Operating conditions
+
+The macro is specified over the conditions below. Every figure of section 3
+is given at the three corners that the sign-off runs.
+
+| Parameter | Range |
+|---|---|
+| Analog supply VCC | 3.135 to 3.465 V |
+| Logic supply VDDL | 1.14 to 1.26 V |
+| Temperature | -40 to 85 C |
+| LO drive | 0 dBm available from 50 ohm a side |
+| RF drive | up to -8 dBm for the collector-emitter limit of 1.5 V |
+| IF load | 500 ohm differential and 0.5 pF a pin |
+| Calibration clock | 250 MHz, RST_N at least 200 ns after both supplies reach 90% and IREF flows, with the LO running |
+
+The corners are tt (3.3 V, VDDL 1.2 V, 27 C), slow_cold (ss MOS, passives and
+HBT wcs, 3.135 V, VDDL 1.14 V, -40 C) and fast_hot (ff MOS, passives and HBT
+bcs, 3.465 V, VDDL 1.26 V, 85 C).
+
+## 3 Electrical characteristics
+
+The table below gives each row of the specification and the project's own
+rows at each corner, from the sign-off run of `.ci/run` on commit b3f1ed7
+(`signoff run signoff/akamix.toml`). rf_gm, lo_quad and if_amp are
+simulated from their extracted layout (C only), the other blocks from their
+schematics. A range covers the ten mismatch seeds of a corner (30 for the
+comparator) or the four injected offsets of the landing rows. The noise
+figure is an estimate from .noise with the quad held in each switching
+state (benches/noise.sp states the method), and both stretch rows gate
+nothing. The table was printed by `doc/datasheet_plots.py table` from that
+run.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Whole macro converts a 6 GHz tone after start-up calibration, typical | at least 6 dB | 9.14 |  |  |
+| Whole macro converts a 6 GHz tone after start-up calibration, every corner | at least 6 dB | 9.14 | 9.844 | 8.351 |
+| Conversion gain at 6 GHz RF, 100 MHz IF, 0 dBm LO | at least 6 dB | 9.18 | 9.881 | 8.392 |
+| Gain at 10 GHz less gain at 2 GHz | at least -2.5, at most 2.5 dB | -0.5595 | -0.5204 | -0.6066 |
+| RF port S11, worst from 2 to 10 GHz | at most -10 dB | -19.91 | -19.4 | -18.07 |
+| Differential IF DC offset after calibration, every corner and mismatch seed | at least -8, at most 8 mV | -1.411 to 1.243 | -3.538 to 1.454 | -2.441 to 1.797 |
+| Differential IF DC offset before trim, within the trim range | at least -31, at most 31 mV | -15.08 to 12.93 | -15.09 to 12.78 | -15.54 to 12.89 |
+| Calibrated code against the best code, six decisions at 250 MHz | at most 1 codes | 0 | 1 | 0 |
+| Current from both supplies, typical | at most 28 mA | 22.41 |  |  |
+| Highest npn13G2 collector-emitter voltage, LO 0 dBm and RF -8 dBm | at most 1.5 V | 1.325 | 1.447 | 1.429 |
+| Model gain at 6 GHz less transistor gain at 6 GHz | at least -0.5, at most 0.5 dB | 0.01355 | 0.01395 | 0.01086 |
+| Phase margin of the shunt-feedback output stage loop | at least 45 deg | 80.26 | 80.09 | 80.49 |
+| Bias settled within 1% after the supplies reach 90% | at most 200 ns | 32.06 | 33.56 | 33.17 |
+| Self-checking SAR bench around the model | at most 0 count | 0 |  |  |
+| Outputs unknown after reset | at most 0 count | 0 |  |  |
+| Routing violations of the SAR logic | at most 0 count | 0 |  |  |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | -0.93 |  |  |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.146 |  |  |
+| Double-sideband noise figure at 6 GHz, estimate from .noise (stretch) | at most 12 dB | 14.58 | 13.87 | 15.09 |
+| Input 1 dB compression point, typical, schematic (stretch) | at least -8 dBm | -3.333 |  |  |
+| Trim step, so that 31.5 codes cover the 31 mV offset range | at least 0.984 mV | 1.103 | 1.207 | 1.003 |
+| Gain at 1 GHz IF less gain at 100 MHz IF, RF 6.9 and 6 GHz, LO 5.9 GHz | at least -1, at most 1 dB | -0.1724 | -0.2409 | -0.1279 |
+| Calibration landing with offsets injected just below major code transitions | at most 1 codes | 0 | 0 to 1 | 0 to 1 |
+| Half the LO ripple at the comparator input, 2.000 GHz LO: 8 mV less three comparator sigmas, half a step and the DAC step error | at most 1.2 mV | 1.796 to 8.491 | 1.535 to 7.429 | 2.083 to 9.864 |
+| Comparator input error 2 ns after a trim code step | at most 0.25 mV | 0.1005 | 0.2067 | 0.05309 |
+| Highest npn13G2 Vce from the 20 ns supply ramp, IREF on time | at most 1.5 V | 1.286 | 1.307 | 1.344 |
+| Highest npn13G2 Vce with VCC up and IREF 300 ns late | at most 1.5 V | 1.253 | 1.307 | 1.447 |
+| Highest npn13G2 Vce from the supply ramp with IREF absent | at most 1.5 V | 1.253 | 1.307 | 1.447 |
+| Model IF offset at codes 9, 32 and 54 less the transistors', half-unit sink on | at least -1, at most 1 mV | 0.1344 | 0.1258 | 0.1297 |
+| SAR gate netlist lands on code 45 for a +13.5 LSB offset | at least 45, at most 45 code | 45 |  |  |
+| SAR gate netlist lands on code 12 for a -19.5 LSB offset | at least 12, at most 12 code | 12 |  |  |
+| Comparator offset sigma, latch and kickback included | at most 2 mV | 1.46 | 1.19 | 1.726 |
+| Clock edge to OUT settled at VDDL levels, 0.5 mV from the offset, both polarities | at most 2 ns | 1.358 to 1.434 | 1.729 to 1.812 | 1.21 to 1.29 |
+| Comparator decision with ss MOS at 27 C and 3.135 V, 0.5 mV from the offset, both polarities | at most 2 ns |  | 1.965 |  |
+
+The flow figures come from the flow bench of the same run: no routing
+violation, a worst setup slack of -0.930 ns at the kit's slow Liberty corner
+(1.08 V, 125 C; -0.780 ns at the fast one) and a worst hold slack of
++0.146 ns at the fast one. The calibration rows judge the code error at
+each corner without mismatch; over the ten seeds of a corner the landed code
+was 0 to 3 codes from the best one (3 at slow_cold seed 9, which left
+-3.54 mV).
+
+The unmet rows and their reasons are listed in signoff/pending and in the
+design failures document. The setup slack of the SAR logic misses at the
+kit's slow Liberty corner because one decision and the DAC settling do not
+fit one 4 ns period there (failure note 32). Half the 2 GHz LO ripple at the
+comparator input is 1.5 to 9.9 mV against 1.2 mV (failure note 26), and the
+trimmed offset with a 2.000 GHz LO lay within -3.2 to +2.1 mV over the seeds
+in `make ripple-2g` on the comparator before commit d8d61bf (design review,
+section 4.2). With ss MOS at 85 C and 3.135 V, a point outside the corners
+above, the comparator decides 2.05 to 2.24 ns after its clock edge, past
+the 2 ns clk-high phase, so a calibration there is not assured (failure
+note 38). The noise figure estimate is 13.9 to 15.1 dB
+against the stretch goal of 12 dB. With every block as its schematic the
+input 1 dB compression point is -3.50 dBm at tt (`signoff sim
+signoff/akamix.toml compression --corner tt --schematic`).
+
+## 4 Typical curves
+
+The curves below are drawn by doc/datasheet_plots.py (`make datasheet`) from
+the CSV files in doc/data/, which the same script extracts from the sign-off
+run named in section 3. Lines are the real-number model with the terms
+fitted at that corner, and points are transistor runs on the extracted core.
+The transistor point at 1 GHz IF is taken with RF at 6.9 GHz and LO at
+5.9 GHz, as the conversion testbench runs it.
+
+![Gain against RF frequency](gain_rf.png)
+
+![Gain against IF frequency](gain_if.png)
+
+![RF port S11](s11.png)
+
+![IF offset before and after trim](offsets.png)
+
+![Compression](compression.png)
+
+## 5 Calibration
+
+The SAR runs from CLK and takes six decisions after RST_N rises, MSB first,
+with a half-unit sink on so that it rounds to the nearest code. The
+comparator fires at each rising edge of CLK and its decision is captured at
+the falling edge, where the next trial code is applied. After the sixth
+decision the half-unit sink turns off, DONE rises and the comparator clock
+stops. OVR_EN forces the code on OVR[5:0] at any time, and the landed code
+returns when it falls. A new rising edge of RST_N repeats the search.
+
+RST_N may rise no earlier than 200 ns after both supplies reach 90% and IREF
+flows. A search that runs before IREF flows trims on the keep-alive bias and
+must be repeated.
+
+## 6 Real-number model
+
+model/akamix_model.sv gives the conversion gain as the product of three
+terms with one pole each: the transadmittance from half the RF source EMF to
+the quad emitters (termination, access line and Gm pair), the quad's
+switching gain, and the output stage's transimpedance with its IF pole. The
+IF offset falls by one trim step a code from the pre-trim offset at code
+31.5, and the comparator adds its own offset. The model drives the same SAR
+RTL as the macro. Its terms are fitted at each corner from block
+simulations on the extracted core by the model bench (model/model_bench.py),
+which also runs the whole macro at 6 GHz and three forced codes.
+
+The fitted terms of the model bench in the same run are given below. The
+switching term is the quad's IF current over its RF current, whose ideal
+value is 2/pi (0.637).
+
+| Term | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Front transadmittance, low frequency (mS) | 11.14 | 10.83 | 11.45 |
+| Front pole (GHz) | 31.1 | 32.0 | 30.1 |
+| Switching gain | 0.627 | 0.629 | 0.625 |
+| Transimpedance (ohm) | 420.5 | 466.8 | 375.1 |
+| IF pole (GHz) | 5.91 | 4.77 | 7.67 |
+| Trim step (mV) | 1.108 | 1.212 | 1.007 |
+| Model gain at 6 GHz (dB) | 9.19 | 9.89 | 8.40 |
+| Transistor gain at 6 GHz (dB) | 9.18 | 9.88 | 8.39 |
+
+## 7 Layout
+
+rf_gm, lo_quad and if_amp are drawn from the kit's PCells by layout/core.py
+and pass the kit's KLayout DRC deck and LVS. The picture below shows them
+from left to right.
+
+![Drawn core](core.png)
