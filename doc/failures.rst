@@ -468,8 +468,8 @@ decisions at 0.5 mV from its offset came out wrong: OUT stayed low while
 the input alternated. The latch's reset edge comes through the clock
 up-shifter, whose node SHB rises only through a 0.5 um hv PMOS. There it
 came 1.14 ns after CLK fell, the losing output was still 0.15 V below the
-other at the next evaluation, and the latch repeated its decision. The
-same happened with ss MOS at 27 C and 3.135 V.
+other at the next evaluation, and the latch repeated its decision. With
+ss MOS at 27 C and 3.135 V, 2 of the 5 decisions came out wrong.
 
 A PMOS across the latch outputs during reset mended the case but raised
 what the last decision leaves at the filtered input from 1.4 to 2.5 mV at
@@ -486,14 +486,26 @@ b3f1ed7, slow_cold seed 9 landed on code 32, 3 codes from its best code 29,
 and left -3.54 mV. The same ten seeds on commit f7eb3db (``signoff sim
 signoff/akamix.toml mixer --corner slow_cold``) landed that seed on code 31,
 2 codes off with -1.36 mV: the first decision, taken about 3 codes from the
-answer, went the other way. On that seed the comparator's offset and the
-LO ripple that it samples add up to 2 to 3 mV at its decisions; which of
-the two dominates was not measured. The other nine seeds landed on the same
+answer, went the other way. The two landings put the error at that seed's
+decisions at about 2 to 3 codes, from the comparator's offset and the LO
+ripple that it samples; which of the two dominates was not measured. The other nine seeds landed on the same
 codes within 0.1 mV, and the offset row holds within 8 mV on every seed.
 
 With ss MOS at 85 C and 3.135 V, a point that the specification's corners
 and crossings do not name, the decision takes 2.05 to 2.24 ns, past the
-2 ns clk-high phase. The sizings of note 32 that would bring it in raise
-the offset at fast_hot over its limit, so the point is listed in
-signoff/pending as comparator_slow_hot.
+2 ns clk-high phase. Four changes were tried on the comparator testbench,
+on the comparator of commit f7eb3db for the first three and of b3f1ed7 for
+the last:
+
+* tail 28 um with the PMOS across the latch outputs: 1.67 ns there, worst
+  of 30, and an offset sigma of 1.84 mV at fast_hot, but the injected
+  offsets of the landing testbench then landed 2 codes off at fast_hot;
+* tail 28 um with up-shifter pull-ups of 1 um: 1.80 ns there with no
+  mismatch, but an offset sigma of 2.31 mV at fast_hot;
+* tail 20 um with pull-ups of 1 um: 1.88 ns there with no mismatch, but
+  2.01 mV at fast_hot;
+* a second tail device of 2, 4 or 8 um switched by the 3.3 V clock: 3 of
+  the 5 decisions at 0.5 mV came out wrong at 27 and 85 C.
+
+The point is listed in signoff/pending as comparator_slow_hot.
 
