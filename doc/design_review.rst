@@ -355,6 +355,29 @@ the bench's time-out raised from 6 to 15 min.
      - 0.45, -0.20, 0.03 mV
      - 1, 0, 0
 
+The same target on commit 35673de, with the final core and comparator
+(``make lo-band JOBS=6``), in a copy of that commit's tree: every run
+finished, none aborted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO
+     - Corner
+     - Gain
+     - Offset after calibration
+     - Code error
+   * - 2.000 GHz
+     - tt, slow_cold, fast_hot
+     - 9.33, 10.01, 8.57 dB
+     - 0.51, -0.64, 0.47 mV
+     - 0, 1, 0
+   * - 9.9 GHz
+     - tt, slow_cold, fast_hot
+     - 8.81, 9.54, 8.00 dB
+     - 0.11, -1.09, 0.11 mV
+     - 0, 1, 0
+
 4.2 Calibration with a 2.000 GHz LO
 -----------------------------------
 
@@ -366,6 +389,13 @@ peak. The same target at slow_cold and fast_hot, on commit cbdaa22, gave
 -2.5 to +1.5 mV and -3.2 to +2.1 mV after calibration, with code errors of
 0 to 2 and 1 to 3. Every seed holds the 8 mV row at one LO start phase,
 though the ripple row that gates this case is unmet.
+
+On commit 35673de, with the comparator's earlier reset edge (failure note
+38), ``make ripple-2g JOBS=8`` ran the ten seeds at all three corners in a
+copy of that commit's tree. All 33 runs finished. Offset after calibration:
+-1.14 to +1.05 mV at tt, -3.45 to +1.48 mV at slow_cold and -3.22 to
++2.17 mV at fast_hot, with code errors of 0 to 1, 0 to 3 and 0 to 3 over
+the seeds; offset before trim -14.7 to +12.8 mV.
 
 4.3 Slow supply ramp
 --------------------

@@ -110,9 +110,9 @@ design failures document. The setup slack of the SAR logic misses at the
 kit's slow Liberty corner because one decision and the DAC settling do not
 fit one 4 ns period there (failure note 32). Half the 2 GHz LO ripple at the
 comparator input is 1.5 to 9.9 mV against 1.2 mV (failure note 26), and the
-trimmed offset with a 2.000 GHz LO lay within -3.2 to +2.1 mV over the seeds
-in `make ripple-2g` on the comparator before commit d8d61bf (design review,
-section 4.2). With ss MOS at 85 C and 3.135 V, a point outside the corners
+trimmed offset with a 2.000 GHz LO lay within -3.45 to +2.17 mV over the
+ten seeds at every corner in `make ripple-2g` on commit 35673de (design
+review, section 4.2). With ss MOS at 85 C and 3.135 V, a point outside the corners
 above, the comparator decides 2.05 to 2.24 ns after its clock edge, past
 the 2 ns clk-high phase, so a calibration there is not assured (failure
 note 38). The noise figure estimate is 13.9 to 15.1 dB
