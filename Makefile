@@ -11,7 +11,7 @@ SHELL   := /bin/bash
 .PHONY: all rtl sar flow datasheet sar-netlist sar-netlist-check layout line-caps mixer bench lo-band ripple-2g iref-late crossings startup-slow core-png unit test clean
 
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-SAR_PORTS := clk=CLK rst_n=RST_N cmp=CMP override_en=OVR_EN \
+SAR_PORTS := clk=CLK rst_n=RST_N ready=READY zero=ZERO override_en=OVR_EN \
              override[0]=OVR0 override[1]=OVR1 override[2]=OVR2 \
              override[3]=OVR3 override[4]=OVR4 override[5]=OVR5 cmp_clk=CMP_CLK \
              trim[0]=T0 trim[1]=T1 trim[2]=T2 trim[3]=T3 trim[4]=T4 trim[5]=T5 \

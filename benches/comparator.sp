@@ -25,9 +25,11 @@ VDDL vddl 0 {vdd_logic}
 
 * ---- Clock -----------------------------------------------------------------
 
-* 250 MHz with 50 ps edges, through the output resistance of an X1 logic cell
+* 250 MHz with 50 ps edges, through the output resistance of the X1 gate
+* in the calibration logic that drives it, and 10 fF of wire
 VCLK   clock_source 0 dc 0 pulse(0 {vdd_logic} 1n 50p 50p 1.95n 4n)
 RCLK   clock_source clk 1k
+CCLK   clk 0 10f
 
 * ---- Inputs ----------------------------------------------------------------
 
@@ -43,16 +45,21 @@ RINN   inn_source inn 50
 
 * ---- Device under test -----------------------------------------------------
 
-Xdut   inp inn clk out vcc vddl 0 comparator
-COUT   out 0 10f
+* Each strobe drives the calibration logic's pins and wire, about 60 fF
+* in the routed logic and 10 fF of wire.
+Xdut   inp inn clk ready zero vcc vddl 0 comparator
+CREADY ready 0 70f
+CZERO  zero  0 70f
 
 .control
 * ---- Offset search
 * Bisection over +-10 mV in a fixed 8 steps, 78 uV at the end. Each trial
-* holds one input for two decisions and reads OUT in the second reset
-* phase, so the trial also checks that the decision is held. The source
-* voltage is read back at the second decision, and a trial that applied
-* another input than it meant fails the run.
+* holds one input for two decisions and reads the strobes after the second
+* clock edge: READY alone is a one, ZERO a zero. Within a few tens of uV of
+* the offset the latch can stay balanced until the clock falls, and then
+* neither may rise, which is taken as a zero too.
+* The source voltage is read back at the second decision, and a trial that
+* applied another input than it meant fails the run.
 let low = -10e-3
 let high = 10e-3
 let trial = 0
@@ -68,8 +75,10 @@ while trial < 8
   if abs(applied - middle) > 1e-6
     let misapplied = misapplied + 1
   end
-  meas tran decision find v(out) at=8.75n
-  if decision > v(vddl)[0]/2
+  meas tran ready_peak max v(ready) from=5n to=8.8n
+  meas tran zero_peak max v(zero) from=5n to=8.8n
+  let half_level = v(vddl)[0]/2
+  if (ready_peak > half_level) & (zero_peak < half_level)
     let high = middle
   else
     let low = middle
@@ -89,48 +98,83 @@ set offset_value = $&offset
 
 * ---- Decisions at 0.5 mV beyond the offset
 * Rising clock edges at 1, 9 and 17 ns see 0.5 mV below the offset, those
-* at 5, 13 and 21 ns 0.5 mV above it, so OUT toggles at every edge and
-* each decision starts from the opposite one.
+* at 5, 13 and 21 ns 0.5 mV above it, so ZERO rises at every other edge
+* and each decision follows the opposite one.
 alterparam center = $&offset
 alterparam swing = 1e-3
 reset
 tran 4p 25n
 let level = v(vddl)[0]
 let threshold = level/2
-let settled_high = 0.9*level
-let settled_low = 0.1*level
+let settled = 0.9*level
+let quiet = 0.1*level
 set logic_level = $&level
 let applied_wave = v(inp_source) - v(inn_source)
+let high_side = v(vcc)[0]/2
 
-* Each decision is read at the falling clock edge and timed from the
-* rising clock edge to OUT settled at 90% or 10% of VDDL. The decision at
-* 1 ns starts from the operating point and the one at 5 ns from that, so
-* the four from 9 ns on are timed, two of each polarity.
+* Each decision is timed from the rising clock edge to its strobes at 90%
+* of VDDL, and to 50% for the logic's timing. READY, and ZERO on a zero,
+* must be settled at the falling clock edge, and ZERO must stay low through
+* the period on a one. The strobes of the previous decision end up to 0.3 ns
+* after the rising edge, so ZERO is watched from 0.8 ns on, ahead of the
+* earliest decision. The end of the strobes is timed from the falling clock
+* edge and the release of the latch's reset from the rising one. The
+* decision at 1 ns starts from the operating point and the one at 5 ns from
+* that, so the four from 9 ns on are timed, two of each polarity.
 let wrong = 0
 let misapplied = 0
 let slowest = 0
+let slowest_half = 0
+let earliest_half = 1
+let earliest_end = 1
+let latest_end = 0
+let earliest_release = 1
 let expected = 1
 let edge = 1
 while edge < 6
   let edge_time = 1e-9 + 4e-9*edge
   let window = edge_time - 0.5e-9
+  let watch = edge_time + 0.8e-9
   let sample_time = edge_time + 2e-9
+  let period_end = edge_time + 3.9e-9
   let intended = $offset_value + (expected - 0.5)*1e-3
   meas tran applied find applied_wave at=$&edge_time
   if abs(applied - intended) > 1e-6
     let misapplied = misapplied + 1
   end
-  meas tran sampled find v(out) at=$&sample_time
-  if abs(sampled/level - expected) > 0.1
-    let wrong = wrong + 1
+  meas tran ready_sampled find v(ready) at=$&sample_time
+  meas tran zero_sampled find v(zero) at=$&sample_time
+  meas tran zero_peak max v(zero) from=$&watch to=$&period_end
+  if expected > 0.5
+    if (ready_sampled < settled) | (zero_peak > quiet)
+      let wrong = wrong + 1
+    end
+  else
+    if (ready_sampled < settled) | (zero_sampled < settled)
+      let wrong = wrong + 1
+    end
   end
   if edge > 1
-    if expected > 0.5
-      meas tran delay trig v(clk) val=$&threshold td=$&window rise=1 targ v(out) val=$&settled_high td=$&window rise=1
-    else
-      meas tran delay trig v(clk) val=$&threshold td=$&window rise=1 targ v(out) val=$&settled_low td=$&window fall=1
-    end
+    meas tran delay trig v(clk) val=$&threshold td=$&window rise=1 targ v(ready) val=$&settled td=$&window rise=1
+    meas tran delay_half trig v(clk) val=$&threshold td=$&window rise=1 targ v(ready) val=$&threshold td=$&window rise=1
+    meas tran strobe_end trig v(clk) val=$&threshold td=$&window fall=1 targ v(ready) val=$&threshold td=$&sample_time fall=1
     let slowest = max(slowest, delay)
+    let slowest_half = max(slowest_half, delay_half)
+    let earliest_half = min(earliest_half, delay_half)
+    let earliest_end = min(earliest_end, strobe_end)
+    let latest_end = max(latest_end, strobe_end)
+    if expected < 0.5
+      meas tran delay trig v(clk) val=$&threshold td=$&window rise=1 targ v(zero) val=$&settled td=$&window rise=1
+      meas tran delay_half trig v(clk) val=$&threshold td=$&window rise=1 targ v(zero) val=$&threshold td=$&window rise=1
+      meas tran strobe_end trig v(clk) val=$&threshold td=$&window fall=1 targ v(zero) val=$&threshold td=$&sample_time fall=1
+      let slowest = max(slowest, delay)
+      let slowest_half = max(slowest_half, delay_half)
+      let earliest_half = min(earliest_half, delay_half)
+      let earliest_end = min(earliest_end, strobe_end)
+      let latest_end = max(latest_end, strobe_end)
+    end
+    meas tran release trig v(clk) val=$&threshold td=$&window rise=1 targ v(xdut.clkh) val=$&high_side td=$&window rise=1
+    let earliest_release = min(earliest_release, release)
   end
   let expected = 1 - expected
   let edge = edge + 1
@@ -141,6 +185,16 @@ end
 if wrong > 0
   echo "Error: $&wrong of 5 decisions at 0.5 mV from the offset were wrong"
 end
+let strobe_late_ns = slowest_half*1e9
+let strobe_early_ns = earliest_half*1e9
+let strobe_end_early_ns = earliest_end*1e9
+let strobe_end_late_ns = latest_end*1e9
+let release_ns = earliest_release*1e9
+echo "strobe_late_ns = $&strobe_late_ns"
+echo "strobe_early_ns = $&strobe_early_ns"
+echo "strobe_end_early_ns = $&strobe_end_early_ns"
+echo "strobe_end_late_ns = $&strobe_end_late_ns"
+echo "release_ns = $&release_ns"
 let decision_ns = slowest*1e9
 echo "decision_ns = $&decision_ns"
 

@@ -18,9 +18,9 @@ XQUAD LOP LON VLO QEP QEN XP XN 0 lo_quad
 XCLP  XP XN VLO 0 quad_clamp
 XAMP  XP XN OUTP OUTN OUTP OUTN VBT VBP VCC 0 if_amp
 XDAC  D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5 HALF XP XN VBDAC 0 trim_dac
-XIF   T0 T1 T2 T3 T4 T5 LOW LOW LOW D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5
-+     HALF CKOUT CMPOUT VDDL 0 logic_if
-XCMP  OUTP OUTN CKOUT CMP VCC VDDL 0 comparator
+XIF   T0 T1 T2 T3 T4 T5 LOW D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5
++     HALF VDDL 0 logic_if
+XCMP  OUTP OUTN LOW READY ZERO VCC VDDL 0 comparator
 RLOAD OUTP OUTN 500
 VLOD  LOP LON dc 0.3
 RRF   RFP RFN 100

@@ -56,14 +56,16 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(done)
-+ v(losp) v(losn) @iinj[current] v(xdut.xcmp.inpf) v(xdut.xcmp.innf) v(xdut.cmpl)
++ v(losp) v(losn) @iinj[current] v(xdut.xcmp.inpf) v(xdut.xcmp.innf) v(xdut.ready)
++ v(xdut.zero)
 tran 20p 280.5n 0 0.5n
 
 let vif = v(ifp) - v(ifn)
 let vlosource = v(losp) - v(losn)
 let injected = @iinj[current]
 let vcmp = v(xdut.xcmp.inpf) - v(xdut.xcmp.innf)
-let decision = v(xdut.cmpl)
+let ready = v(xdut.ready)
+let zero = v(xdut.zero)
 let trim0 = v(trim0)
 let trim1 = v(trim1)
 let trim2 = v(trim2)
@@ -71,6 +73,6 @@ let trim3 = v(trim3)
 let trim4 = v(trim4)
 let trim5 = v(trim5)
 let done = v(done)
-wrdata landing.dat vif vlosource injected vcmp decision trim0 trim1 trim2 trim3 trim4 trim5 done
+wrdata landing.dat vif vlosource injected vcmp ready zero trim0 trim1 trim2 trim3 trim4 trim5 done
 .endc
 .end

@@ -1,10 +1,9 @@
-logic_if: trim driver overlap, clock delay and supply current
+logic_if: trim driver overlap, half flag delay and supply current
 * ============================================================================
 * logic_if.sp    Trim driver overlap, delay and current
 * ============================================================================
 
 .param cload_switch = 10f
-.param cload_clock  = 20f
 .param tedge        = 75p
 
 * Supplies
@@ -17,11 +16,7 @@ RL    vddl_s VDDL 1
 * without {vdd} at corners that set it.
 VCC   VCC    0 {vdd}
 
-* Clock, 250 MHz
-VCK   ck_s   0 PULSE(0 {vdd_logic} 0 {tedge} {tedge} {2n-tedge} 4n)
-RCK   ck_s   CKIN 100
-
-* Trim code, stepped on each falling clock edge like the search
+* Trim code, stepped every 4 ns like the search
 * Codes 000000 101010 010101 111111 000000 100000 010000 011000 010100
 * 010110 010111 000000, one per cycle from 2 ns
 .func at(n) {2n + 4n*n}
@@ -47,18 +42,16 @@ RT2   t2_s   T2 100
 RT1   t1_s   T1 100
 RT0   t0_s   T0 100
 
-* Half-current flag and comparator decision
+* Half-current flag
 VHF   half_s 0 PWL(0 {vdd_logic} {at(11)} {vdd_logic} {at(11)+tedge} 0)
 RHF   half_s HALF_IN 100
-VCMP  cmp_s  0 PULSE(0 {vdd_logic} 2.5n {tedge} {tedge} 3.5n 8n)
-RCMP  cmp_s  CMP_IN 100
 
 * Device under test
-XDUT  T0 T1 T2 T3 T4 T5 HALF_IN CKIN CMP_IN
-+ D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5 HALF CKOUT CMP_OUT VDDL 0 logic_if
+XDUT  T0 T1 T2 T3 T4 T5 HALF_IN
++ D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5 HALF VDDL 0 logic_if
 
 * Loads
-* DAC switch gates, comparator clock input, one flop input
+* DAC switch gates
 CD0   D0  0 {cload_switch}
 CD1   D1  0 {cload_switch}
 CD2   D2  0 {cload_switch}
@@ -72,11 +65,9 @@ CDN3  DN3 0 {cload_switch}
 CDN4  DN4 0 {cload_switch}
 CDN5  DN5 0 {cload_switch}
 CHF   HALF    0 {cload_switch}
-CCK   CKOUT   0 {cload_clock}
-CCMP  CMP_OUT 0 3f
 
 .options method=gear reltol=1e-4
-.tran 5p 90n
+.tran 5p 50n
 
 .control
 run
@@ -109,41 +100,19 @@ end
 let overlap_min_ps = overlap_min*1e12
 let overlap_max_ps = overlap_max*1e12
 
-* Comparator clock delay
-meas tran ck_rise_in   when v(ckin)=0.6  rise=3
-meas tran ck_rise_out  when v(ckout)=0.6 rise=3
-meas tran ck_fall_in   when v(ckin)=0.6  fall=3
-meas tran ck_fall_out  when v(ckout)=0.6 fall=3
-let delay_rise_ps = (ck_rise_out - ck_rise_in)*1e12
-let delay_fall_ps = (ck_fall_out - ck_fall_in)*1e12
-let delay_ps = delay_rise_ps
-if delay_fall_ps > delay_ps
-  let delay_ps = delay_fall_ps
-end
-
-* Half flag and comparator decision buffers
+* Half flag buffer
 meas tran half_in_fall  when v(half_in)=0.6 fall=1
 meas tran half_out_fall when v(half)=0.6    fall=1
-meas tran cmp_in_rise   when v(cmp_in)=0.6  rise=2
-meas tran cmp_out_rise  when v(cmp_out)=0.6 rise=2
 let half_delay_ps = (half_out_fall - half_in_fall)*1e12
-let cmp_delay_ps = (cmp_out_rise - cmp_in_rise)*1e12
 
-* Supply current, search pattern and clock only
+* Supply current of the search pattern
 meas tran charge_search integ i(vl) from=2n  to=46n
-meas tran charge_clock  integ i(vl) from=50n to=90n
 let current_ua = -charge_search/44n*1e6
-let current_clock_ua = -charge_clock/40n*1e6
 
 echo "overlap_min_ps = $&overlap_min_ps"
 echo "overlap_max_ps = $&overlap_max_ps"
-echo "delay_ps = $&delay_ps"
-echo "delay_rise_ps = $&delay_rise_ps"
-echo "delay_fall_ps = $&delay_fall_ps"
 echo "half_delay_ps = $&half_delay_ps"
-echo "cmp_delay_ps = $&cmp_delay_ps"
 echo "current_ua = $&current_ua"
-echo "current_clock_ua = $&current_clock_ua"
 .endc
 
 .end

@@ -26,9 +26,9 @@ VQN   XN XQN 0
 XCLP  XP XN VLO 0 quad_clamp
 XAMP  XP XN IFPI IFNI IFPI IFNI VBT VBP VCC 0 if_amp
 XDAC  D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5 HALF XP XN VBDAC 0 trim_dac
-XIF   T0 T1 T2 T3 T4 T5 HIGH LOW LOW D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5
-+     HALF CKOUT CMPOUT VDDL 0 logic_if
-XCMP  IFPI IFNI CKOUT CMP VCC VDDL 0 comparator
+XIF   T0 T1 T2 T3 T4 T5 HIGH D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5
++     HALF VDDL 0 logic_if
+XCMP  IFPI IFNI LOW READY ZERO VCC VDDL 0 comparator
 XLIP  IFPI IFP 0 access_line length=200 cox=37.2f
 XLIN  IFNI IFN 0 access_line length=200 cox=37.2f
 RIF   IFP IFN 500

@@ -11,6 +11,7 @@ module sar_reset_tb;
     // ------------------------------------------------------------------------
     localparam int HALF_PERIOD_PS = 2000;
     localparam int DECISION_PS    = 1800;
+    localparam int STROBE_END_PS  = 1500;
     localparam int INSTANCES      = 9;
     localparam int ASSERT_PS      = 10300;
     localparam int RELEASE_PS     = 50300;
@@ -26,12 +27,14 @@ module sar_reset_tb;
     // Instances
     // ------------------------------------------------------------------------
     // Flops start unknown only once, at power-up, so every clk mode and RST_N
-    // start state has its own instance. cmp stays x until the instance's first
-    // comparator clock and override stays x throughout. override_en must be
+    // start state has its own instance. The decision strobes stay x until the
+    // instance's first comparator clock and override stays x throughout. override_en must be
     // driven, since trim follows it by design.
     logic [INSTANCES-1:0] clk;
     logic [INSTANCES-1:0] rst_n;
-    logic [INSTANCES-1:0] cmp;
+    logic [INSTANCES-1:0] ready;
+    logic [INSTANCES-1:0] zero;
+    logic [INSTANCES-1:0] decision;
     logic [5:0]           override = 6'bx;
     wire  [5:0]           trim [INSTANCES];
     wire  [INSTANCES-1:0] half;
@@ -47,7 +50,8 @@ module sar_reset_tb;
         sar_cal dut (
             .clk         (clk[i]),
             .rst_n       (rst_n[i]),
-            .cmp         (cmp[i]),
+            .ready       (ready[i]),
+            .zero        (zero[i]),
             .override_en (1'b0),
             .override    (override),
             .cmp_clk     (cmp_clk[i]),
@@ -62,7 +66,9 @@ module sar_reset_tb;
         // edge in Icarus, so its flops would stay unknown.
         initial begin
             clk[i]   = CLOCK == STOPPED_HIGH;
-            cmp[i]   = 1'bx;
+            ready[i] = 1'bx;
+            zero[i]  = 1'bx;
+            decision[i] = 1'b0;
             if (START == FROM_HIGH) rst_n[i] = 1'b1;
             if (START == FROM_LOW)  rst_n[i] = 1'b0;
             #(ASSERT_PS)  rst_n[i] = 1'b0;
@@ -76,8 +82,17 @@ module sar_reset_tb;
         end
 
         // Comparator stand-in, alternating decisions
-        always @(posedge cmp_clk[i])
-            cmp[i] <= #(DECISION_PS) (cmp[i] !== 1'b1);
+        always @(posedge cmp_clk[i]) begin
+            decision[i] = ~decision[i];
+            ready[i] <= #(DECISION_PS) 1'b1;
+            if (!decision[i])
+                zero[i] <= #(DECISION_PS) 1'b1;
+        end
+
+        always @(negedge cmp_clk[i]) begin
+            ready[i] <= #(STROBE_END_PS) 1'b0;
+            zero[i]  <= #(STROBE_END_PS) 1'b0;
+        end
 
         // Clock edges after power-up, read back
         always @(clk[i])

@@ -12,6 +12,7 @@ module sar_tb;
     localparam int  HALF_PERIOD_PS = 2000;
     localparam int  PERIOD_PS      = 2 * HALF_PERIOD_PS;
     localparam int  DECISION_PS    = 1800;
+    localparam int  STROBE_END_PS  = 1500;
     localparam int  DECISIONS      = 6;
     localparam int  WAIT_EDGES     = 24;
     localparam int  MIDSCALE       = 32;
@@ -45,7 +46,7 @@ module sar_tb;
 
     always #(HALF_PERIOD_PS) clk = ~clk;
 
-    akamix_model #(.DECISION_PS(DECISION_PS)) dut (
+    akamix_model #(.DECISION_PS(DECISION_PS), .STROBE_END_PS(STROBE_END_PS)) dut (
         .front_ms             (20.0),
         .front_pole_ghz       (30.0),
         .switching            (0.6),
@@ -202,7 +203,10 @@ module sar_tb;
             @(clk);
             #(HALF_PERIOD_PS / 4);
             edges++;
-            if (done !== 1'b1 && dut.half !== 1'b1)
+            // half drops at the falling edge after the sixth comparator clock,
+            // half a period ahead of DONE
+            if (done !== 1'b1 && dut.half !== 1'b1
+                && (clocks < DECISIONS || $time < clock_at[DECISIONS] + HALF_PERIOD_PS))
                 fail($sformatf("half %b during the search", dut.half));
         end
     endtask
@@ -216,12 +220,12 @@ module sar_tb;
         end
         if (clocks_at_done != DECISIONS)
             fail($sformatf("DONE rose after %0d comparator clocks", clocks_at_done));
-        else if (done_at <= clock_at[DECISIONS] + DECISION_PS
-                 || done_at >= clock_at[DECISIONS] + PERIOD_PS)
-            fail($sformatf("DONE rose %0d ps after the sixth comparator clock",
+        else if (done_at != clock_at[DECISIONS] + PERIOD_PS)
+            fail($sformatf("DONE rose %0d ps after the sixth comparator clock, meant one period",
                            done_at - clock_at[DECISIONS]));
-        if (half_fell_at != done_at)
-            fail($sformatf("half fell at %0t ps, DONE rose at %0t ps", half_fell_at, done_at));
+        if (half_fell_at != clock_at[DECISIONS] + HALF_PERIOD_PS)
+            fail($sformatf("half fell %0d ps after the sixth comparator clock, meant half a period",
+                           half_fell_at - clock_at[DECISIONS]));
         if (dut.half !== 1'b0)
             fail($sformatf("half %b after DONE", dut.half));
     endtask

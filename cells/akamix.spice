@@ -47,10 +47,10 @@ XBIAS IREF VBRF VLO VBT VBP VBDAC VCC VSS bias
 
 * Calibration
 XDAC  D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5 HALF XP XN VBDAC VSS trim_dac
-XCMP  IFPI IFNI CMPCLK CMP VCC VDDL VSS comparator
-XIF   T0 T1 T2 T3 T4 T5 HALFL CLKL CMP D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5
-+     HALF CMPCLK CMPL VDDL VSS logic_if
-XSAR  CLK RST_N CMPL OVR_EN OVR0 OVR1 OVR2 OVR3 OVR4 OVR5 CLKL T0 T1 T2 T3 T4 T5
+XCMP  IFPI IFNI CLKL READY ZERO VCC VDDL VSS comparator
+XIF   T0 T1 T2 T3 T4 T5 HALFL D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5
++     HALF VDDL VSS logic_if
+XSAR  CLK RST_N READY ZERO OVR_EN OVR0 OVR1 OVR2 OVR3 OVR4 OVR5 CLKL T0 T1 T2 T3 T4 T5
 +     HALFL DONE VDDL VSS sar_cal
 
 * Trim code out
@@ -72,6 +72,9 @@ CWD2  D2 VSS 3f
 CWD3  D3 VSS 3f
 CWD4  D4 VSS 3f
 CWD5  D5 VSS 3f
+CWCK  CLKL VSS 10f     ; comparator clock wire
+CWRDY READY VSS 70f    ; strobe wire and the logic's 60 fF of pins, which the gate models lack
+CWZRO ZERO VSS 70f
 
 * Supply decoupling
 XCDV  VCC VSS cap_cmim w=60u l=60u     ; 5.4 pF

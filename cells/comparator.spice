@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * comparator.spice
-* StrongARM calibration comparator, 1.2 V held output
+* StrongARM calibration comparator, 1.2 V decision strobes
 * ----------------------------------------------------------------------------
 
-.subckt comparator INP INN CLK OUT VCC VDDL VSS
+.subckt comparator INP INN CLK READY ZERO VCC VDDL VSS
 
 * ---- Input filter ----------------------------------------------------------
 
@@ -91,17 +91,25 @@ XMDPP   DECP  OUTM  VCC  VCC  sg13_hv_pmos w=2u    l=0.45u ng=1    ; fast rise i
 XMDNN   DECN  OUTP  VSS  VSS  sg13_hv_nmos w=0.5u  l=0.45u ng=1    ; matches XMDPN
 XMDNP   DECN  OUTP  VCC  VCC  sg13_hv_pmos w=2u    l=0.45u ng=1    ; matches XMDPP
 
-* ---- Down-shifter and output latch -----------------------------------------
+* ---- Decision strobes ------------------------------------------------------
 
-* The hv pull-downs take the VCC-level decisions into a VDDL latch that
-* holds OUT through the reset phase. DECN pulls OUT itself, so each edge
-* passes at most one 1.2 V stage.
-XMSET   QN    DECP  VSS  VSS  sg13_hv_nmos w=1.5u  l=0.45u ng=1    ; several times the keeper current
-XMRST   OUT   DECN  VSS  VSS  sg13_hv_nmos w=2u    l=0.45u ng=1    ; twice the current of XMOUTP
+* Each hv pull-down brings a decision to the 1.2 V side, where an inverter
+* drives the calibration logic. READY rises on either decision and ZERO
+* with it on a zero. Both return to zero when the latch resets, so the
+* logic clocks on their rising edges only. The pull-ups stay on and only
+* draw current while a strobe is high.
+XMRDYP  READYB DECP VSS  VSS  sg13_hv_nmos w=2u    l=0.45u ng=1    ; overrides the pull-up within 20 ps
+XMRDYN  READYB DECN VSS  VSS  sg13_hv_nmos w=2u    l=0.45u ng=1    ; matches XMRDYP
+XMRDYU  READYB VSS  VDDL VDDL sg13_lv_pmos w=0.5u  l=0.13u ng=1    ; a fifth of one pull-down, ends the strobe in 0.1 ns
+XMRDYON READY READYB VSS VSS  sg13_lv_nmos w=5u    l=0.13u ng=2    ; drives 70 fF of logic and wire
+XMRDYOP READY READYB VDDL VDDL sg13_lv_pmos w=10u  l=0.13u ng=2    ; drives 70 fF of logic and wire
 
-XMOUTN  OUT   QN    VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1    ; drives the 10 fF OUT load
-XMOUTP  OUT   QN    VDDL VDDL sg13_lv_pmos w=1.5u  l=0.13u ng=1    ; drives the 10 fF OUT load
-XMKEEPN QN    OUT   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1    ; keeper, overridden by XMSET
-XMKEEPP QN    OUT   VDDL VDDL sg13_lv_pmos w=0.4u  l=0.13u ng=1    ; keeper, overridden by XMSET
+* XMZRDM keeps DECP's load equal to DECN's, so that the latch stays
+* balanced.
+XMZRN   ZEROB  DECN VSS  VSS  sg13_hv_nmos w=2u    l=0.45u ng=1    ; matches XMRDYN
+XMZRDM  VSS    DECP VSS  VSS  sg13_hv_nmos w=2u    l=0.45u ng=1    ; dummy, gate load only
+XMZRU   ZEROB  VSS  VDDL VDDL sg13_lv_pmos w=0.5u  l=0.13u ng=1    ; matches XMRDYU
+XMZRON  ZERO   ZEROB VSS VSS  sg13_lv_nmos w=5u    l=0.13u ng=2    ; matches XMRDYON
+XMZROP  ZERO   ZEROB VDDL VDDL sg13_lv_pmos w=10u  l=0.13u ng=2    ; matches XMRDYOP
 
 .ends comparator

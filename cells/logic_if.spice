@@ -1,9 +1,9 @@
 * ============================================================================
-* logic_if.spice    Trim DAC drivers and comparator buffers
+* logic_if.spice    Trim DAC drivers
 * ============================================================================
 
-.subckt logic_if T0 T1 T2 T3 T4 T5 HALF_IN CKIN CMP_IN
-+ D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5 HALF CKOUT CMP_OUT VDDL VSS
+.subckt logic_if T0 T1 T2 T3 T4 T5 HALF_IN
++ D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5 HALF VDDL VSS
 
 * Each trim bit drives a make-before-break pair. D = OR(t, late) and
 * DN = NAND(t, late) are both high while the edge runs through the two
@@ -47,10 +47,7 @@ XDELAY5B late5  stage5      VDDL VSS sg13g2_buf_1
 XON5     D5     T5 late5  VDDL VSS sg13g2_or2_1
 XOFF5    DN5    T5 late5  VDDL VSS sg13g2_nand2_1
 
-* Buffers
-* buf_4 keeps the comparator clock edge sharp into its 20 fF input.
+* Half-current flag
 XHALF      HALF     HALF_IN       VDDL VSS sg13g2_buf_2
-XCLOCK     CKOUT    CKIN          VDDL VSS sg13g2_buf_4
-XCOMPARE   CMP_OUT  CMP_IN        VDDL VSS sg13g2_buf_1
 
 .ends logic_if

@@ -21,6 +21,11 @@ export SLOW_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.l
 export FAST_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.05
 
+# ---- Ports -----------------------------------------------------------------
+# No buffers at the ports. The strobes reach the trim pins through two
+# gates, and a buffer at each end would cost a third of the slack.
+export DONT_BUFFER_PORTS  = 1
+
 # ---- Floorplan -------------------------------------------------------------
 export CORE_UTILIZATION   = 30
 export CORE_ASPECT_RATIO  = 1

@@ -15,56 +15,120 @@ set_timing_derate -late  1.05
 
 # ---- Drivers and loads -----------------------------------------------------
 # Loads are the logic_if input pins of the slow Liberty plus 5 fF of wire.
-# trim drives a buf_1, an or2_1 and a nand2_1, half a buf_2, cmp_clk the
-# buf_4 ahead of the comparator. done, which leaves the macro, is given
-# 20 fF.
+# trim drives a buf_1, an or2_1 and a nand2_1, half a buf_2. cmp_clk drives
+# the comparator's inv_2 and 10 fF of wire, done, which leaves the macro,
+# 20 fF. The strobes come from the comparator's output inverters, whose
+# edges the comparator bench shows at about 0.16 ns into 70 fF.
 set_driving_cell -lib_cell sg13g2_buf_4 [get_ports {clk rst_n override_en override[*]}]
-set_driving_cell -lib_cell sg13g2_buf_1 [get_ports cmp]
+set_input_transition 0.16 [get_ports {ready zero}]
 set_load 0.012 [get_ports {trim[*]}]
 set_load 0.008 [get_ports half]
-set_load 0.009 [get_ports cmp_clk]
+set_load 0.015 [get_ports cmp_clk]
 set_load 0.020 [get_ports done]
 
-# ---- Comparator decision ---------------------------------------------------
-# The comparator fires on the rising edge of cmp_clk and its decision is
-# taken on the next falling edge of clk. Its input delay against the rising
-# edge of clk is the sum below. The buffers are the logic_if ones, timed in
-# the slow Liberty (sg13g2_stdcell_slow_1p08V_125C) at 0.2 ns input slew,
-# the limit cmp_clk is held to. The gate budget is the routed path from clk
-# to cmp_clk at the slow corner with the 5% derate (0.47 ns), rounded up.
+# ---- Comparator ------------------------------------------------------------
+# cmp_clk is the comparator's clock. Its figures come from the comparator
+# bench (30 mismatch samples) at the analog corner that goes with each
+# Liberty corner, slow_cold with the slow one and fast_hot with the fast
+# one, and count from the comparator's clock edge:
 #
-#   clk to cmp_clk, the gate and its buffers    0.50 ns   budget, held below
-#   sg13g2_buf_4 rising, 20 fF                  0.23 ns
-#   comparator CLK to OUT settled               1.81 ns   cmp_decision row, slow_cold, worst of 30
-#   sg13g2_buf_1 rising or falling, 3 fF        0.16 ns
-#                                               -------
-#                                               2.70 ns
+#                                          slow    fast
+#   strobe at half VDDL, latest            1.85    1.27
+#   strobe at half VDDL, earliest          1.69    1.19
+#   strobe end after the falling edge      1.69    1.64   earliest
+#                                          1.81    1.71   latest
+#   latch reset released                   0.50    0.31   earliest
 #
-# The comparator is slower with ss MOS at a warmer temperature: 1.97 ns at
-# 27 C and 3.135 V (cmp_decision_warm row), and no decision within the
-# 2 ns half-period at 85 C and 3.135 V. The figure above is the decision
-# row's, so the slack that this file gives at the slow Liberty corner is an
-# upper bound.
-#
-# The least delay counts the two buffers in the fast Liberty at 0.05 ns
-# slew (0.075 and 0.049 ns) and takes the gate and the comparator as zero.
-# OUT is held through the comparator's reset, so it only moves after a
-# rising edge.
-set cmp_clk_budget 0.50
-set_max_delay $cmp_clk_budget -from [get_ports clk] -to [get_ports cmp_clk]
+# The path from clk to cmp_clk is held within a window at each corner, so
+# that the comparator's edge is bounded both ways. Without a corner, as in
+# the flow's own sessions, the slow figures and the upper bound apply.
+set corner slow
+if {[info exists ::env(SAR_CORNER)]} {
+  set corner $::env(SAR_CORNER)
+}
+array set comparator {
+  slow,gate_min 0.33  slow,gate_max 0.45  slow,gate_fall_min 0.25
+  slow,late 1.85  slow,early 1.69  slow,end_early 1.69  slow,end_late 1.81  slow,release 0.50
+  slow,gates 0.5
+  fast,gate_min 0.10  fast,gate_max 0.25  fast,gate_fall_min 0.08
+  fast,late 1.27  fast,early 1.19  fast,end_early 1.64  fast,end_late 1.71  fast,release 0.31
+  fast,gates 0.2
+}
+foreach name {gate_min gate_max gate_fall_min late early end_early end_late release gates} {
+  set $name $comparator($corner,$name)
+}
+
+set_max_delay $gate_max -from [get_ports clk] -to [get_ports cmp_clk]
+if {[info exists ::env(SAR_CORNER)]} {
+  set_min_delay $gate_min -rise_from [get_ports clk] -rise_to [get_ports cmp_clk]
+  set_min_delay $gate_fall_min -fall_from [get_ports clk] -fall_to [get_ports cmp_clk]
+}
 set_max_transition 0.2 [get_ports cmp_clk]
-set_input_delay -max [expr {$cmp_clk_budget + 0.23 + 1.81 + 0.16}] -clock clk [get_ports cmp]
-set_input_delay -min 0.12 -clock clk [get_ports cmp]
 
 # ---- Trim code -------------------------------------------------------------
-# The DAC is given 2 ns from a code step to the comparator's clock edge
-# (dac_step row). That edge is taken at the gate budget and the buf_4's
-# fastest slow-corner delay (0.15 ns at 0.05 ns slew) after clk rises, so
-# the code launched on the falling edge must reach the pins within 0.65 ns.
-# Where the routed gate path is faster than its budget, the true deadline
-# is earlier by the difference.
-set_output_delay -max [expr {2.0 - $cmp_clk_budget - 0.15}] -clock clk [get_ports {trim[*] half}]
-set_output_delay -min 0.0 -clock clk [get_ports {trim[*] half}]
+# These delays come ahead of the strobes' own, which add to them. The DAC and the comparator's filter are given 2 ns from a code step to
+# the comparator's next decision (dac_step row). The comparator looks at
+# its input once its latch reset is released, so the next code must reach
+# the pins 2 ns before the earliest release a period on.
+set_output_delay -max [expr {2.0 - $gate_min - $release}] -clock clk [get_ports {trim[*]}]
+set_output_delay -min 0.0 -clock clk [get_ports {trim[*]}]
+
+# half drops at the falling edge after the sixth decision, when no
+# comparator clock follows, and need only settle before DONE rises.
+set_output_delay -max 0.0 -clock clk [get_ports half]
+set_output_delay -min 0.0 -clock clk [get_ports half]
+
+# ---- Decision strobes ------------------------------------------------------
+# ready rises when the comparator decides and zero with it on a zero, and
+# both fall when its latch resets. Each clocks six flops of the code on its
+# rising edge and also moves the code directly, two gates from the trim
+# pins. They are timed as
+# clocks once the tree is built. Before that they are plain nets, so that
+# the tree builder leaves the direct gates on the pins themselves.
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set rise_early [expr {$gate_min + $early}]
+  set rise_late  [expr {$gate_max + $late}]
+  set fall_early [expr {2.0 + $gate_fall_min + $end_early}]
+  set fall_late  [expr {2.0 + $gate_max + $end_late}]
+  foreach strobe {zero ready} {
+    create_clock -name $strobe -period 4.0 -waveform [list $rise_early $fall_early] [get_ports $strobe]
+    set_clock_latency -source -rise -early 0.0 [get_clocks $strobe]
+    set_clock_latency -source -rise -late [expr {$rise_late - $rise_early}] [get_clocks $strobe]
+    set_clock_latency -source -fall -early 0.0 [get_clocks $strobe]
+    set_clock_latency -source -fall -late [expr {$fall_late - $fall_early}] [get_clocks $strobe]
+  }
+
+  # A strobe's fall never moves the code. The flop that its rise clocked
+  # holds the same value by then, which the checks against the strobe's own
+  # falling edge below make sure of.
+  set_false_path -fall_from [get_clocks {zero ready}] -to [get_ports {trim[*]}]
+
+  # The direct gates reach the trim pins first, so the code does not wait
+  # for the flops. Their paths are held to the strobe's fall instead of
+  # the DAC's deadline.
+  set_false_path -from [get_clocks {zero ready}] -through [all_registers -clock {zero ready} -output_pins] \
+    -rise_to [get_clocks clk]
+  set_output_delay -max 0.0 -clock zero -clock_fall -add_delay [get_ports {trim[*]}]
+  set_output_delay -max 0.0 -clock ready -clock_fall -add_delay [get_ports {trim[*]}]
+  set_false_path -setup -from [get_clocks {clk ready}] -fall_to [get_clocks zero]
+  set_false_path -setup -from [get_clocks {clk zero}] -fall_to [get_clocks ready]
+
+  # deciding is the direct gates' other input, and a move while a strobe is
+  # high would pass a pulse to the trim pins. Its moves must reach the pins
+  # later after the strobes fall than the two gates take, 0.5 ns at the slow
+  # corner and 0.2 ns at the fast one. override moves the code on purpose
+  # and is left out.
+  set_output_delay -min [expr {-$gates}] -clock zero -clock_fall -add_delay [get_ports {trim[*]}]
+  set_output_delay -min [expr {-$gates}] -clock ready -clock_fall -add_delay [get_ports {trim[*]}]
+  set_false_path -hold -from [get_ports {override_en override[*]}] -fall_to [get_clocks {zero ready}]
+
+  # idle clears the decision flops until the falling edge that arms the
+  # search. The comparator first fires on the rising edge after it, so the
+  # first strobe comes about a period after idle drops, and the release is
+  # timed against that strobe rather than the one 20 ps after the edge.
+  set_multicycle_path -setup 2 -fall_from [get_clocks clk] -to [get_clocks {zero ready}]
+  set_multicycle_path -hold 1 -fall_from [get_clocks clk] -to [get_clocks {zero ready}]
+}
 
 # ---- Other pins ------------------------------------------------------------
 # override_en, override, rst_n and done connect outside the macro, where

@@ -5,7 +5,8 @@
 `timescale 1ps / 1ps
 
 module akamix_model #(
-    parameter int DECISION_PS = 1800
+    parameter int DECISION_PS   = 1800,
+    parameter int STROBE_END_PS = 1500
 ) (
     // Fitted terms
     input  real        front_ms,
@@ -28,7 +29,8 @@ module akamix_model #(
     output real        if_offset_mv
 );
 
-    logic cmp;
+    logic ready;
+    logic zero;
     logic cmp_clk;
     logic half;
 
@@ -71,14 +73,26 @@ module akamix_model #(
     // ------------------------------------------------------------------------
     // Comparator
     // ------------------------------------------------------------------------
-    // It samples on the rising edge of cmp_clk and its output latch holds the
-    // decision until the next one. The decision arrives DECISION_PS later, as
-    // late as the comparator's block bench shows it at 0.5 mV of overdrive.
+    // It samples on the rising edge of cmp_clk and raises ready DECISION_PS
+    // later, and zero with it on a zero, as late as the comparator's block
+    // bench shows its strobes at 0.5 mV of overdrive. The strobes fall
+    // STROBE_END_PS after cmp_clk falls, when the latch resets.
 
-    initial cmp = 1'b0;
+    initial begin
+        ready = 1'b0;
+        zero  = 1'b0;
+    end
 
-    always @(posedge cmp_clk)
-        cmp <= #(DECISION_PS) (if_offset_mv + comparator_offset_mv > 0.0);
+    always @(posedge cmp_clk) begin
+        ready <= #(DECISION_PS) 1'b1;
+        if (if_offset_mv + comparator_offset_mv <= 0.0)
+            zero <= #(DECISION_PS) 1'b1;
+    end
+
+    always @(negedge cmp_clk) begin
+        ready <= #(STROBE_END_PS) 1'b0;
+        zero  <= #(STROBE_END_PS) 1'b0;
+    end
 
     // ------------------------------------------------------------------------
     // SAR, the macro's own RTL
@@ -87,7 +101,8 @@ module akamix_model #(
     sar_cal sar (
         .clk         (clk),
         .rst_n       (rst_n),
-        .cmp         (cmp),
+        .ready       (ready),
+        .zero        (zero),
         .override_en (override_en),
         .override    (override),
         .cmp_clk     (cmp_clk),

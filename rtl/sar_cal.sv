@@ -7,7 +7,8 @@
 module sar_cal (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       cmp,
+    input  logic       ready,
+    input  logic       zero,
     input  logic       override_en,
     input  logic [5:0] override,
     output logic       cmp_clk,
@@ -17,11 +18,20 @@ module sar_cal (
 );
 
     logic       rst;
-    logic [5:0] code;
     logic [5:0] trial;
+    logic [5:0] deciding;
     logic       run;
+    logic       idle;
     logic       half_q;
     logic       done_q;
+    logic [5:0] zero_at;
+    logic [5:0] ready_at;
+
+    // The terms of the code stay nets of their own, so that synthesis leaves
+    // zero one gate and ready two gates from the trim pins.
+    (* keep *) logic [5:0] live;
+    (* keep *) logic [5:0] setting_n;
+    (* keep *) logic [5:0] held_n;
 
     // Reset
     // The flops reset from an inverted net rather than from the rst_n port.
@@ -29,37 +39,84 @@ module sar_cal (
     // the flops an edge at time 0 only through this net's first evaluation.
     assign rst = ~rst_n;
 
-    // Search state, falling edge
-    // Decisions are taken on the falling edge so that the comparator has the
-    // whole clk-high phase to resolve. The first falling edge after reset only
-    // arms run, so the first decision is on the rising edge after it.
+    // Sequence, falling edge
+    // The first falling edge after reset only arms run, so the first
+    // decision is on the rising edge after it. trial walks one bit a period
+    // and run drops after the sixth comparator clock.
     always_ff @(negedge clk or posedge rst) begin
         if (rst) begin
-            code   <= 6'b100000;
             trial  <= 6'b100000;
             run    <= 1'b0;
             half_q <= 1'b1;
-            done_q <= 1'b0;
+            idle   <= 1'b1;
         end else if (run) begin
-            code  <= (code & ~trial) | (cmp ? trial : 6'b0) | (trial >> 1);
             trial <= trial >> 1;
             if (trial[0]) begin
                 run    <= 1'b0;
                 half_q <= 1'b0;
-                done_q <= 1'b1;
             end
         end else if (!done_q) begin
-            run <= 1'b1;
+            run  <= 1'b1;
+            idle <= 1'b0;
         end
     end
 
+    // Bit under decision, rising edge
+    // deciding moves on the edge that fires the comparator, while both
+    // decision strobes are low, and holds through the decision.
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            deciding <= 6'b0;
+            done_q   <= 1'b0;
+        end else begin
+            deciding <= run ? trial : 6'b0;
+            if (deciding[0])
+                done_q <= 1'b1;
+        end
+    end
+
+    // Decisions
+    // The comparator raises ready on every decision and zero with it when
+    // the decision is a zero. Each clocks one flop per bit: ready marks the
+    // bit under decision as decided, zero as cleared. Bit j is set for its
+    // trial once bit j+1 is decided.
+    //
+    // These flops clear while the search is idle, from reset to the edge
+    // that arms it, rather than on rst itself. A reset held from power-up
+    // thus reaches them through the first clock edge, as it reaches the
+    // other flops, although their own clocks do not run.
+    always_ff @(posedge ready or posedge idle) begin
+        if (idle)
+            ready_at <= 6'b0;
+        else
+            ready_at <= ready_at | deciding;
+    end
+
+    always_ff @(posedge zero or posedge idle) begin
+        if (idle)
+            zero_at <= 6'b0;
+        else
+            zero_at <= zero_at | deciding;
+    end
+
     // Outputs
-    // The outputs also take their reset values from the rst_n level, so they
-    // are known during reset even if the flops have not yet seen an edge.
+    // The strobes also move the code directly, ahead of their flops, so that
+    // the flops' clock-to-output delay does not eat into the DAC's settling
+    // time. deciding only moves while both strobes are low, so the direct
+    // terms cannot glitch, and each flop holds its value before its strobe
+    // falls. The override enters through the same last gate.
+    // Reset leaves the code at 32 with every decision flop cleared, so the
+    // outputs are known during reset even with the clock stopped.
     // run only moves while clk is low, so cmp_clk cannot glitch.
+    always_comb begin
+        live      = override_en ? 6'b0 : deciding;
+        setting_n = ~(ready ? live >> 1 : 6'b0);
+        held_n    = ~(override_en ? override : {1'b1, ready_at[5:1]} & ~zero_at);
+        trim      = ~((held_n & setting_n) | (zero ? live : 6'b0));
+    end
+
     assign cmp_clk = clk & run & rst_n;
     assign half    = half_q | rst;
     assign done    = done_q & rst_n;
-    assign trim    = override_en ? override : (rst ? 6'b100000 : code);
 
 endmodule

@@ -13,9 +13,9 @@ sar_gates: SAR search of the gate netlist against a test comparator
 
 * Timeline (ns)
 * 0-9 reset with the clock running, outputs read at 1
-* 9 first release, search ends at 34
+* 9 first release, search ends at 36
 * 40-50 override asserted
-* 56-61 second reset, offset steps at 58, search ends at 86
+* 56-61 second reset, offset steps at 58, search ends at 88
 
 * Supplies and stimulus
 VL    VDDL   0 {vdd_logic}
@@ -29,7 +29,7 @@ VHI   VHI    0 {vdd_logic}
 
 * Logic under test
 * OVR = 010110 (22) is asymmetric, so a swapped bit order shows.
-XDUT  CLK RST_N CMP OVR_EN 0 VHI VHI 0 VHI 0
+XDUT  CLK RST_N READY ZERO OVR_EN 0 VHI VHI 0 VHI 0
 + CMP_CLK T0 T1 T2 T3 T4 T5 HALF DONE VDDL 0 sar_cal
 
 * Test comparator
@@ -37,15 +37,23 @@ XDUT  CLK RST_N CMP OVR_EN 0 VHI VHI 0 VHI 0
 VOFS  offset 0 PWL(0 {offset_high} 58n {offset_high} 58.1n {offset_low})
 BIF   if_out 0 V = lsb*(v(offset) + 32 - (v(T0) + 2*v(T1) + 4*v(T2)
 + + 8*v(T3) + 16*v(T4) + 32*v(T5))/vdd_logic)
+* It decides at the rising edge of CMP_CLK. READY rises 1 ns later, with
+* ZERO on a zero, and both fall 1 ns after CMP_CLK falls, as the transistor
+* comparator's strobes do.
 BDEC  decision 0 V = vdd_logic*(0.5 + 0.5*tanh(v(if_out)/(0.05*lsb)))
 ASNS  [decision CMP_CLK] [decision_d cmp_clk_d] stand_in_sense
-ALAT  decision_d cmp_clk_d null null cmp_d null stand_in_latch
-ADRV  [cmp_d] [cmp_a] stand_in_drive
-RCMP  cmp_a CMP 1k
+ALAT  decision_d cmp_clk_d null null cmp_d cmp_n stand_in_latch
+ADLY  cmp_clk_d window_d stand_in_delay
+AZRO  [cmp_n window_d] zero_d stand_in_and
+ADRV  [window_d zero_d] [ready_a zero_a] stand_in_drive
+RRDY  ready_a READY 1k
+RZRO  zero_a  ZERO  1k
 
 .model stand_in_sense adc_bridge in_low=0.6  in_high=0.6           rise_delay=10p  fall_delay=10p
 .model stand_in_drive dac_bridge out_low=0   out_high={vdd_logic}  t_rise=75p      t_fall=75p
-.model stand_in_latch d_dff      clk_delay=50p set_delay=50p       reset_delay=50p
+.model stand_in_latch d_dff      clk_delay=50p set_delay=50p       reset_delay=50p rise_delay=10p fall_delay=10p
+.model stand_in_delay d_buffer   rise_delay=1n    fall_delay=1n
+.model stand_in_and   d_and      rise_delay=10p   fall_delay=10p
 
 .include $ROOT/cells/sar_cal.spice
 
