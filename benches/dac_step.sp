@@ -2,10 +2,14 @@
 * ----------------------------------------------------------------------------
 * The logic drivers step the code from 31 to 32 at 10 ns (every bit flips)
 * and from 32 to 48 at 20 ns (16 codes, the largest step of a search after
-* its first trial), as the SAR does at a falling CLK edge. The comparator
-* samples 2 ns after each step, so the error of its filtered input then,
-* against the value 8 ns after the step, is the settling error of a
-* decision. LO held static, comparator clock low.
+* its first trial) with the comparator clock low, and the error of the
+* filtered input 2 ns after each step, against the value 8 ns after it, is
+* read. A second run clocks the comparator as the SAR does: the code steps
+* by 16 codes 1.5 ns before a rising clock edge, and the error is read
+* 2 ns after the step, when the latch's reset is released at slow_cold,
+* against the same clock phase once the code has settled. The codes of the
+* second run (0 and 16) keep every decision a one, so that the comparator's
+* memory of its last decision stays out of the figure. LO held static.
 * ----------------------------------------------------------------------------
 
 VCC   VCC 0 {vdd}
@@ -20,21 +24,32 @@ XAMP  XP XN OUTP OUTN OUTP OUTN VBT VBP VCC 0 if_amp
 XDAC  D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5 HALF XP XN VBDAC 0 trim_dac
 XIF   T0 T1 T2 T3 T4 T5 LOW D0 D1 D2 D3 D4 D5 DN0 DN1 DN2 DN3 DN4 DN5
 +     HALF VDDL 0 logic_if
-XCMP  OUTP OUTN LOW READY ZERO VCC VDDL 0 comparator
+XCMP  OUTP OUTN CKIN READY ZERO VCC VDDL 0 comparator
 RLOAD OUTP OUTN 500
 VLOD  LOP LON dc 0.3
 RRF   RFP RFN 100
 CWXP  XP 0 10f
 CWXN  XN 0 10f
 
-* Code 31, 32, 48, 75 ps edges
+* Comparator clock, through the X1 gate and wire that drive it in the macro
+.param clocked = 0
+VCK   CKS 0 pulse(0 {vdd_logic*clocked} 0.5n 50p 50p 1.95n 4n)
+RCK   CKS CKIN 1k
+CCK   CKIN 0 10f
+CRDY  READY 0 70f
+CZRO  ZERO 0 70f
+
+* Code 31, 32, 48 with the clock low; 16, 0, 16 clocked; 75 ps edges
+.param lower = {vdd_logic*(1 - clocked)}
+.param t_down = {10n + 1n*clocked}
+.param t_up = {20n + 11n*clocked}
 VLOW  LOW 0 0
-VT0   T0 0 pwl(0 {vdd_logic} 10n {vdd_logic} 10.075n 0)
-VT1   T1 0 pwl(0 {vdd_logic} 10n {vdd_logic} 10.075n 0)
-VT2   T2 0 pwl(0 {vdd_logic} 10n {vdd_logic} 10.075n 0)
-VT3   T3 0 pwl(0 {vdd_logic} 10n {vdd_logic} 10.075n 0)
-VT4   T4 0 pwl(0 {vdd_logic} 10n {vdd_logic} 10.075n 0 20n 0 20.075n {vdd_logic})
-VT5   T5 0 pwl(0 0 10n 0 10.075n {vdd_logic})
+VT0   T0 0 pwl(0 {lower} 10n {lower} 10.075n 0)
+VT1   T1 0 pwl(0 {lower} 10n {lower} 10.075n 0)
+VT2   T2 0 pwl(0 {lower} 10n {lower} 10.075n 0)
+VT3   T3 0 pwl(0 {lower} 10n {lower} 10.075n 0)
+VT4   T4 0 pwl(0 {vdd_logic} {t_down} {vdd_logic} {t_down+75p} 0 {t_up} 0 {t_up+75p} {vdd_logic})
+VT5   T5 0 pwl(0 0 10n 0 10.075n {lower})
 
 .options method=gear reltol=1e-4
 .control
@@ -54,5 +69,32 @@ let error_mv = 1e3 * max(error_1, error_2)
 echo "lsb_step_mv = $&lsb_step_mv"
 echo "msb_step_mv = $&msb_step_mv"
 echo "error_mv = $&error_mv"
+set msb_value = $&msb_step_mv
+
+* ---- Clocked
+* Steps at 11 and 31 ns, clock edges at 12.5 and 32.5 ns, read at 13 and
+* 33 ns against 29 and 45 ns. The run fails if ZERO rises or the steps are
+* not the 16 codes they mean.
+alterparam clocked = 1
+reset
+tran 2p 46n 0 10p
+let sampled = v(xcmp.inpf) - v(xcmp.innf)
+meas tran clocked_down find sampled at = 13n
+meas tran clocked_low find sampled at = 29n
+meas tran clocked_up find sampled at = 33n
+meas tran clocked_high find sampled at = 45n
+meas tran clocked_start find sampled at = 10.9n
+meas tran zero_peak max v(zero) from=5n to=46n
+meas tran ready_peak max v(ready) from=12n to=15n
+let clocked_step_mv = 1e3 * (clocked_low - clocked_high)
+if (zero_peak > v(vddl)[0]/2) | (ready_peak < v(vddl)[0]/2)
+  echo "Error: the clocked run took a zero or no decision"
+end
+if abs(clocked_step_mv + $msb_value) > 0.35*abs($msb_value)
+  echo "Error: the clocked step of $&clocked_step_mv mV is not the 16 codes meant"
+end
+let clocked_error_mv = 1e3 * max(abs(clocked_down - clocked_low), abs(clocked_up - clocked_high))
+echo "clocked_step_mv = $&clocked_step_mv"
+echo "clocked_error_mv = $&clocked_error_mv"
 .endc
 .end

@@ -542,3 +542,81 @@ die of 101.5 um square (129 cells without fill) and gives a hold slack of
 +0.146 ns at the fast Liberty corner and a setup slack of -0.926 ns at the
 slow one, from the comparator input. Failure note 32 gives the path, the
 three schedules timed on the routed design and why the row stays open.
+
+On commit 290ec8b, with the asynchronous decision path of section 5,
+``make flow`` gives no routing violation, a setup slack of +0.041 ns and a
+hold slack of +0.035 ns, both on the window held for cmp_clk, and +0.09 ns
+on the trim pins at the slow Liberty corner.
+
+5 Review of the asynchronous decision path
+==========================================
+
+The decision path was changed to close the SAR's setup slack (failure note
+32): the comparator's READY and ZERO strobes clock the decision flops and
+move the trim code through two gates. A review that was given the
+requirements and the change, and took no part in it, worked the cases
+below through it on commit a0bf1c8, with its own decks and Icarus benches.
+It checked as holding: the flow's slacks, each timing exception, the flops
+holding their values before the strobes fall, the two direct gates on a
+decision, late and metastable decisions at slow_cold (strobes up to 2.59 ns
+after the clock within 1 uV of the threshold, still ending before deciding
+moves), a reset during a search, a second reset, and power-up with the
+reset held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - A1
+     - The 2 ns of DAC settling behind the trim deadline were measured with
+       the comparator clock low. Clocked as the SAR clocks it, the 16-code
+       step is still 1.25 mV off at the latch release at slow_cold.
+     - serious
+     - The dac_step bench now also runs clocked and gives the row
+       dac_settle_clocked. No design change yet; the schedule before the
+       change missed the same budget (failure note 40).
+     - dac_settle_clocked: 1.15 mV at slow_cold, 0.70 mV at tt, 0.41 mV at
+       fast_hot on commit 290ec8b, unmet, in signoff/pending. The landing
+       testbench lands within one code at every corner.
+   * - A2
+     - The RTL said deciding only moves while both strobes are low, but the
+       strobes of the last decision can outlast the rising edge by 0.3 ns.
+       The stand-in comparators of the benches end their strobes earlier.
+     - minor
+     - The comment now says that the clock tree and clock-to-output delay
+       keep the move after the strobes fall, which the constraints check
+       with a margin for the two gates.
+     - ``make flow``: that check has +0.30 ns at the slow corner and
+       +0.28 ns at the fast one. On transistors at slow_cold, clk to trim
+       took 0.91 ns against 0.76 ns needed.
+   * - A3
+     - OVR_EN raised for two periods during a search: the comparator goes on
+       deciding on the forced code, and 44 of 64 offsets land wrong once it
+       falls. The parent commit does the same.
+     - minor
+     - The datasheet now says so and that such a search must be repeated.
+       The landed code returns when OVR_EN is raised after DONE, which the
+       self-checking SAR testbench checks.
+     - not changed in the logic.
+   * - A4
+     - The datasheet still described the decision as taken at the falling
+       edge, with DONE rising with the half-unit sink.
+     - minor
+     - Datasheet section 5 rewritten to the new timing.
+     - doc/datasheet.md.
+
+The comparator bench at the crossings of section 4.4, on commit a0bf1c8
+with no mismatch, gave decisions of 1.41, 1.51, 1.22 and 1.81 ns at
+cold_high, hot_low, slow_passives and fast_passives, and every decision
+came out right. With ss MOS at 85 C and 3.135 V the strobes reach half
+VDDL 2.05 to 2.32 ns after the clock edge and settle at 2.39 ns, so the
+decision row misses there (comparator_slow_hot in signoff/pending). The
+landing testbench at that point (``signoff sim signoff/akamix.toml landing
+--corner slow_cold --at temp=85``, commit a0bf1c8) landed all four
+injected offsets on their best code.
+

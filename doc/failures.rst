@@ -393,9 +393,25 @@ named):
 A wider or earlier tail lowers the gain that the input pair integrates
 before the latch takes over, so the latch's mismatch counts for more. None
 of the three comes near 0.87 ns while keeping the offset row.
-sar_setup_slack stays open in signoff/pending with its figure: in the CI
-run on commit b3f1ed7, with the comparator's 1.81 ns, -0.930 ns at the slow
-Liberty corner and -0.780 ns at the fast one.
+In the CI run on commit b3f1ed7, with the comparator's 1.81 ns, the slack
+was -0.930 ns at the slow Liberty corner and -0.780 ns at the fast one.
+
+The row closes once the decision no longer waits for a clock edge. The
+comparator now gives two 1.2 V strobes that return to zero when its latch
+resets: READY on every decision and ZERO with it on a zero. They clock one
+flop per bit in the SAR and also reach the trim pins through two gates, so
+the DAC moves as soon as the comparator decides, and the flops' clock tree
+and clock-to-output delay stay out of the loop. The comparator's clock is
+cmp_clk itself, without the buf_4 of logic_if, the SAR's ports carry no
+buffers, and the trim deadline counts to the release of the latch's reset,
+0.50 ns after the comparator's clock edge at slow_cold, before which the
+comparator does not look at its input. The loop at the slow Liberty corner
+is then cmp_clk within 0.33 to 0.45 ns of clk, the strobe 1.85 ns after it
+(worst of 30 samples at slow_cold), 0.44 ns through the two gates, and
+2 ns of DAC settling. ``make flow`` on commit 290ec8b gave +0.09 ns on the
+trim pins and +0.04 ns as the worst slack, on the window held for cmp_clk.
+The settling that the 2 ns stand for is not met with the comparator
+clocked (note 40).
 
 33 A longer degeneration resistor shorted the drawn rf_gm
 =========================================================
@@ -508,4 +524,36 @@ the last:
   the 5 decisions at 0.5 mV came out wrong at 27 and 85 C.
 
 The point is listed in signoff/pending as comparator_slow_hot.
+
+39 Decision flops unknown under a reset held from power-up
+===========================================================
+
+The first cut of the asynchronous SAR reset the strobe-clocked flops from
+rst, like the others. The model bench holds RST_N low from time 0 by a
+declaration, which gives the flops no reset edge in Icarus. The flops on
+clk took their reset values at the first clock edge, but the strobes do not
+run during reset, so the decision flops stayed unknown and the model bench
+landed on code 'x'. They now clear while the search is idle, from reset to
+the falling edge that arms it, and the model bench lands (code 32 at tt).
+
+40 DAC settling with the comparator clocked
+===========================================
+
+The review of the asynchronous decision path (design review, section 5)
+reran the trim step with the comparator clocked as the SAR clocks it. The
+dac_step bench held the comparator's clock low, and there the 16-code step
+settles to 0.21 mV in 2 ns at slow_cold. Clocked, with the step 1.5 ns
+before the comparator's clock edge and read at the latch release 0.5 ns
+after it, the filtered input is still 1.15 mV from its final value at
+slow_cold, 0.70 mV at tt and 0.41 mV at fast_hot (dac_step bench, codes 0
+and 16 so that every decision is a one and the comparator's memory of its
+last decision stays out). The rising clock edge turns the input pair on,
+which loads the filter while the step is still settling. The same deck
+with the step 2.6 ns before the release, as the schedule before note 32's
+change gave it, read 0.54 to 0.70 mV at slow_cold, so the 0.25 mV budget
+was not met before either, only not measured. The clocked figure is now
+the row dac_settle_clocked, listed in signoff/pending; no attempt on it has
+been made. The landing testbench, with the comparator clocked, lands its
+offsets injected just below major code transitions within one code at
+every corner.
 

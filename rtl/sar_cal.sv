@@ -62,8 +62,8 @@ module sar_cal (
     end
 
     // Bit under decision, rising edge
-    // deciding moves on the edge that fires the comparator, while both
-    // decision strobes are low, and holds through the decision.
+    // deciding moves on the edge that fires the comparator and holds
+    // through the decision.
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             deciding <= 6'b0;
@@ -102,9 +102,12 @@ module sar_cal (
     // Outputs
     // The strobes also move the code directly, ahead of their flops, so that
     // the flops' clock-to-output delay does not eat into the DAC's settling
-    // time. deciding only moves while both strobes are low, so the direct
-    // terms cannot glitch, and each flop holds its value before its strobe
-    // falls. The override enters through the same last gate.
+    // time. The strobes of the last decision can outlast the rising edge by
+    // 0.3 ns, and the clock tree and clock-to-output delay of deciding keep
+    // its move at the direct gates until after they fall, so the gates pass
+    // no pulse. The timing constraints check that margin, and that each
+    // flop holds its value before its strobe falls. The override enters
+    // through the same last gate.
     // Reset leaves the code at 32 with every decision flop cleared, so the
     // outputs are known during reset even with the clock stopped.
     // run only moves while clk is low, so cmp_clk cannot glitch.

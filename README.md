@@ -28,7 +28,7 @@ and taken through the stock OpenROAD flow on ihp-sg13g2. The datasheet is
                                                          |
          if_amp (pair, followers, RF, RB, hv PMOS bleed) +==[line]==> IFP/IFN
                                                          |
- sar_cal (gates) <== logic_if (stdcells) <== comparator (StrongARM, RC filter)
+ comparator (StrongARM, RC filter) =READY, ZERO=> sar_cal (gates) => logic_if => trim_dac
 
  bias: npn mirror from IREF with a keep-alive reference, Vbe replica for VLO,
        VBRF, VBP, VBT, VBDAC; quad_clamp holds X near VLO during the ramp

@@ -143,11 +143,17 @@ The transistor point at 1 GHz IF is taken with RF at 6.9 GHz and LO at
 
 The SAR runs from CLK and takes six decisions after RST_N rises, MSB first,
 with a half-unit sink on so that it rounds to the nearest code. The
-comparator fires at each rising edge of CLK and its decision is captured at
-the falling edge, where the next trial code is applied. After the sixth
-decision the half-unit sink turns off, DONE rises and the comparator clock
-stops. OVR_EN forces the code on OVR[5:0] at any time, and the landed code
-returns when it falls. A new rising edge of RST_N repeats the search.
+comparator fires at each rising edge of CLK. Its decision strobes move the
+trim code as soon as it decides, clearing the bit under decision on a zero
+and setting the next bit for its trial, so the DAC has the rest of the
+period to settle before the next decision. At the falling edge after the
+sixth decision the half-unit sink turns off and the comparator clock stops,
+and DONE rises at the next rising edge. OVR_EN forces the code on OVR[5:0]
+at any time. Raised after DONE, it leaves the landed code in place, which
+returns when OVR_EN falls. While OVR_EN is high during a search the
+comparator goes on deciding on the forced code, so that search must be
+repeated with a new rising edge of RST_N, which repeats the search in any
+case.
 
 RST_N may rise no earlier than 200 ns after both supplies reach 90% and IREF
 flows. A search that runs before IREF flows trims on the keep-alive bias and
