@@ -557,3 +557,30 @@ been made. The landing testbench, with the comparator clocked, lands its
 offsets injected just below major code transitions within one code at
 every corner.
 
+41 Decision strobes later at ss and 27 C
+========================================
+
+The first CI run of the asynchronous decision path (commit 3c682d3) missed
+cmp_decision_warm: with ss MOS at 27 C and 3.135 V the strobes settled
+2.08 ns after the comparator's clock edge, against 2 ns and against 1.97 ns
+for the held output they replace. The bench also counted 4 of 5 decisions
+as wrong, because it required them settled at the falling clock edge. The
+held output pulled OUT down through one hv device into 10 fF, while each
+strobe passes a pull-down and an inverter into the 70 fF of the logic's
+pins and wire. Five sizings were run on the comparator_warm bench (no
+mismatch), each keeping the strobes balanced:
+
+* strobe pull-ups of 0.3 um instead of 0.5 um: 2.06 ns;
+* output inverters of 3 um and 12 um, skewed to rise early: 2.06 ns;
+* decision inverters of 0.75 um and 3 um instead of 0.5 um and 2 um: the
+  decisions of the zero side still settled after 2 ns;
+* the first two together: 2.05 ns;
+* all three together: 2.05 ns.
+
+None reaches 2 ns, and the sizing is left as it was. The row stays
+unmet in signoff/pending. The bench now counts a decision as wrong only when
+its strobes show the wrong answer or none within the period, since the
+logic takes a decision whenever it comes, and lateness is judged by the
+decision rows. Its run is also 0.5 ns longer, so that the last strobe ends
+inside it with ss MOS at 85 C.
+
