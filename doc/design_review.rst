@@ -187,7 +187,9 @@ targets of section 4.
        cal_landing in ``ci``: 0 or 1 code at every corner; with mismatch, 0 to 2
        codes over the seeds. In the CI run on commit b3f1ed7: 0 or 1 code
        at every corner, and 0 to 3 codes over the seeds (3 at slow_cold
-       seed 9, which left -3.54 mV).
+       seed 9, which left -3.54 mV). In the CI run on commit ef08fd6, with
+       the asynchronous decision path: 0 codes at every corner, and 0 to 2
+       codes over the seeds, within -2.44 to +2.54 mV.
    * - L3
      - Comparator offset 2.3 to 3.3 mV sigma set the residual.
      - serious
@@ -201,7 +203,10 @@ targets of section 4.
        cmp_decision (at most 2 ns) at every corner in ``ci``: sigma 1.42, 1.19 and 1.66 mV at tt, slow_cold and
        fast_hot, decision within 1.80 ns. In the CI run on commit b3f1ed7:
        sigma 1.46, 1.19 and 1.73 mV, decision within 1.81 ns, and
-       cmp_decision_warm (ss, 27 C, 3.135 V) 1.97 ns.
+       cmp_decision_warm (ss, 27 C, 3.135 V) 1.97 ns. In the CI run on
+       commit ef08fd6, with the decision strobes: sigma 1.46, 1.19 and
+       1.75 mV, decision within 1.90 ns, and cmp_decision_warm 2.08 ns,
+       unmet and listed (failure note 41).
    * - L4
      - Start-up headroom: the quad reached 2.29 V during the ramp and the
        mirror npn 3.41 V with IREF late.
@@ -301,7 +306,7 @@ findings, given below as W1 to W5.
        operating point). Unmet, in signoff/pending with the
        attempts of failure note 26. In the CI run on commit b3f1ed7, with
        the deck's operating point converging at fast_hot seed 5: 1.54 to
-       9.86 mV over all 30 runs.
+       9.86 mV over all 30 runs, and the same in the CI run on ef08fd6.
    * - W4
      - CI's CPU time would exceed 180 core-minutes.
      - serious
@@ -309,8 +314,8 @@ findings, given below as W1 to W5.
        deck, long cases as make targets, three forced codes in the mixer
        instead of five, faults on short decks, at most four simulations at
        a time, and the shorter windows of failure note 37.
-     - CPU time of the CI run on commit b3f1ed7: 151.8 core-minutes,
-       40 min 56 s on 8 cores.
+     - CPU time of the CI run on commit ef08fd6: 163.3 core-minutes,
+       44 min 7 s on 8 cores (151.8 and 40 min 56 s on b3f1ed7).
    * - W5
      - No fault showed the model's fit following a changed block.
      - serious
@@ -318,7 +323,7 @@ findings, given below as W1 to W5.
        follower removed from the bias, the if_amp RF and RB at half length
        (a block the model is fitted from), a SAR search that stops a
        decision early, and a model pole taken at the RF frequency.
-     - fault runs of the CI run on commit b3f1ed7: caught by LVS, vce_ramp,
+     - fault runs of the CI run on commit ef08fd6: caught by LVS, vce_ramp,
        conv_gain, sar_bench and model_gain. The model bench under the
        if_amp fault is in section 4.6.
 
@@ -581,7 +586,7 @@ reset held.
        dac_settle_clocked. No design change yet; the schedule before the
        change missed the same budget (failure note 40).
      - dac_settle_clocked: 1.15 mV at slow_cold, 0.70 mV at tt, 0.41 mV at
-       fast_hot on commit 290ec8b, unmet, in signoff/pending. The landing
+       fast_hot in the CI run on commit ef08fd6, unmet, in signoff/pending. The landing
        testbench lands within one code at every corner.
    * - A2
      - The RTL said deciding only moves while both strobes are low, but the

@@ -36,8 +36,8 @@ and taken through the stock OpenROAD flow on ihp-sg13g2. The datasheet is
 
 ## 2 Results
 
-The short table below gives the specification's rows, and the one own row
-that is not met, from the CI run of `.ci/run` on commit b3f1ed7 in a fresh clone with an empty HOME
+The short table below gives the specification's rows, and the own rows
+that are not met, from the CI run of `.ci/run` on commit ef08fd6 in a fresh clone with an empty HOME
 (`make test`, which runs `signoff run` on signoff/core.toml and
 signoff/akamix.toml). rf_gm, lo_quad and if_amp are simulated from their
 extracted layout and the other blocks from their schematics, which is why
@@ -53,27 +53,31 @@ corner, the model's terms and the curves are in the datasheet,
 | Whole macro converts a 6 GHz tone after start-up calibration | at least 6 dB | 8.35 dB, fast_hot | met |
 | Gain at 10 GHz less gain at 2 GHz | within 2.5 dB | -0.61 dB, fast_hot | met |
 | RF port S11, 2 to 10 GHz | at most -10 dB | -18.1 dB, fast_hot | met |
-| IF offset after calibration, every corner and seed | within 8 mV | -3.54 mV, slow_cold seed 9 | met |
+| IF offset after calibration, every corner and seed | within 8 mV | +2.54 mV, fast_hot seed 7 | met |
 | IF offset before trim, within the trim range | within 31 mV | -15.5 mV, fast_hot seed 5 | met |
-| Calibrated code against the best code, six decisions at 250 MHz | at most 1 code | 1 code, slow_cold | met |
+| Calibrated code against the best code, six decisions at 250 MHz | at most 1 code | 0 codes | met |
 | Supply current from both supplies, tt | at most 28 mA | 22.4 mA | met |
 | Highest npn13G2 collector-emitter voltage | at most 1.5 V | 1.45 V, slow_cold | met |
 | Model gain less transistor gain at 6 GHz | within 0.5 dB | +0.014 dB, slow_cold | met |
 | SAR self-checking testbench failures, unknown outputs after reset | 0 | 0, 0 | met |
-| SAR routing violations, hold slack | 0, at least 0 ns | 0, +0.146 ns (fast Liberty) | met |
-| SAR setup slack, slow and fast Liberty, 5% derate | at least 0 ns | -0.930 ns (slow Liberty) | not met, in signoff/pending |
+| SAR routing violations, hold slack | 0, at least 0 ns | 0, +0.035 ns (slow Liberty) | met |
+| SAR setup slack, slow and fast Liberty, 5% derate | at least 0 ns | +0.041 ns (slow Liberty) | met |
 | Half the 2.000 GHz LO ripple at the comparator input (own row) | at most 1.2 mV | 9.86 mV, fast_hot seed 5 | not met, in signoff/pending |
+| Comparator input error at the decision after a 16-code step, comparator clocked (own row) | at most 0.25 mV | 1.15 mV, slow_cold | not met, in signoff/pending |
+| Comparator decision with ss MOS at 27 C and 3.135 V (own row) | at most 2 ns | 2.08 ns | not met, in signoff/pending |
 | Noise figure, double sideband, 6 GHz, estimate from .noise (stretch) | at most 12 dB | 15.1 dB, fast_hot | not met, gates nothing |
 | Input 1 dB compression point, tt (stretch) | at least -8 dBm | -3.33 dBm | met |
 
 The run ended in `SIGNOFF PASS core` and `SIGNOFF OPEN akamix (not
-signed off)`: 30 of the 32 rows of signoff/akamix.toml were met, and the
-two that were not, sar_setup_slack and ripple_2g, stand in signoff/pending
-with the three or more attempts of the design failures document (notes 26
-and 32). signoff/pending also lists the comparator with ss MOS at 85 C and
-3.135 V, where it decides 2.05 to 2.24 ns after its clock edge, past the
-2 ns clk-high phase (failure note 38); that point lies outside the
-specification's corners and crossings and no row runs it.
+signed off)`: 30 of the 33 rows of signoff/akamix.toml were met, and the
+three that were not, ripple_2g, dac_settle_clocked and cmp_decision_warm,
+stand in signoff/pending (failure notes 26, 40 and 41). The SAR's setup
+slack is met since the comparator's decision strobes move the trim code
+without waiting for a clock edge (failure note 32, design review section
+5). signoff/pending also lists the comparator with ss MOS at 85 C and
+3.135 V, where its strobes settle 2.39 ns after its clock edge; that point
+lies outside the specification's corners and crossings, and the landing
+testbench there lands every injected offset on its best code.
 
 The drawn core passes the kit's KLayout DRC deck and LVS (Magic and netgen)
 in signoff/core.toml. The five planted faults are caught: a wrong-bus strap
@@ -83,38 +87,36 @@ bench under it following the transistors, design review section 4.6), a
 SAR that stops a decision early by its self-checking testbench, and a
 model pole taken at the wrong frequency by model_gain.
 
-That CI run took 151.8 core-minutes of CPU (user 150 min 37 s, system
-69 s) and 40 min 56 s on 8 cores, read by `/usr/bin/time -v` around
+That CI run took 163.3 core-minutes of CPU (user 162 min 7 s, system
+74 s) and 44 min 7 s on 8 cores, read by `/usr/bin/time -v` around
 `.ci/run`. That is under the 180 core-minutes that a 2-core machine can
-finish within CI's 120 minutes. One mixer run at tt on the extracted core
-took 2 min 58 s in that run, from the times of its run folder's files.
+finish within CI's 120 minutes. The run before it, on commit 3c682d3, took
+140.0 core-minutes and 37 min 51 s with the same benches (its sign-off stopped on cmp_decision_warm), so the figure
+moves by some 15% from run to run on this machine.
 
 The table below gives each bench's time in that run, summed over its runs,
 each run's wall time read from the times of its run folder's files. Each
 run is one single-threaded simulation or tool, four at a time on 8 cores,
-so its wall time is close to its CPU time and a little above it: the
-benches sum to 140.0 minutes and the runs of the four faults of
-signoff/akamix.toml to 17.6 minutes, 157.6 in all against the
-151.8 core-minutes that `/usr/bin/time` measured for the whole of CI.
+so its wall time is close to its CPU time and a little above it.
 
 | Bench | Runs | Summed run time (min) | Longest run (s) |
 |---|---|---|---|
-| mixer | 33 | 83.3 | 212 |
-| landing | 12 | 18.9 | 106 |
-| comparator | 90 | 12.5 | 12 |
-| ripple | 30 | 6.8 | 17 |
-| conversion | 3 | 6.0 | 141 |
-| model | 3 | 3.0 | 70 |
-| compression | 1 | 2.7 | 159 |
-| startup_vce | 3 | 2.3 | 46 |
-| headroom | 3 | 1.6 | 35 |
-| flow | 1 | 1.3 | 78 |
-| dac_step | 3 | 0.8 | 18 |
-| noise | 3 | 0.4 | 13 |
-| comparator_warm | 1 | 0.1 | 7 |
+| mixer | 33 | 81.6 | 186 |
+| landing | 12 | 23.3 | 131 |
+| comparator | 90 | 14.9 | 15 |
+| ripple | 30 | 8.6 | 22 |
+| conversion | 3 | 5.2 | 120 |
+| dac_step | 3 | 3.7 | 78 |
+| compression | 1 | 3.4 | 201 |
+| model | 3 | 3.2 | 72 |
+| startup_vce | 3 | 2.9 | 61 |
+| headroom | 3 | 1.6 | 36 |
+| flow | 1 | 1.2 | 75 |
+| noise | 3 | 0.5 | 15 |
+| comparator_warm | 1 | 0.1 | 8 |
 | stability, s11 | 6 | 0.2 | 3 |
 | sar, sar_gates | 2 | below 0.1 | 1 |
-| all benches | 194 | 140.0 | |
+| all benches | 194 | 150.4 | |
 
 The picture below shows the drawn rf_gm, lo_quad and if_amp, from left to
 right, as `make core-png` draws it (layout/core_png.py).
