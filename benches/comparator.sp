@@ -57,9 +57,9 @@ CZERO  zero  0 70f
 * holds one input for two decisions and reads the strobes after the second
 * clock edge: READY alone is a one, ZERO a zero. Within a few tens of uV of
 * the offset the latch can stay balanced until the clock falls, and then
-* neither may rise, which is taken as a zero too.
-* The source voltage is read back at the second decision, and a trial that
-* applied another input than it meant fails the run.
+* neither may rise, which is taken as a zero too. The source voltage is
+* read back at the second decision, and a trial that applied another input
+* than it meant fails the run.
 let low = -10e-3
 let high = 10e-3
 let trial = 0
@@ -118,10 +118,11 @@ let high_side = v(vcc)[0]/2
 * one. The logic takes a decision whenever it comes, so a late one is
 * judged by the decision rows, not counted as wrong. The strobes of the
 * previous decision end up to 0.3 ns after the rising edge, so both are
-* watched from 0.8 ns on, ahead of the earliest decision. The end of the strobes is timed from the falling clock
-* edge and the release of the latch's reset from the rising one. The
-* decision at 1 ns starts from the operating point and the one at 5 ns from
-* that, so the four from 9 ns on are timed, two of each polarity.
+* watched from 0.8 ns on, ahead of the earliest decision. The end of the
+* strobes is timed from the falling clock edge and the release of the
+* latch's reset from the rising one. The decision at 1 ns starts from the
+* operating point and the one at 5 ns from that, so the four from 9 ns on
+* are timed, two of each polarity.
 let wrong = 0
 let misapplied = 0
 let slowest = 0
@@ -155,18 +156,14 @@ while edge < 6
     end
   end
   if edge > 1
-    meas tran delay trig v(clk) val=$&threshold td=$&window rise=1 targ v(ready) val=$&settled td=$&window rise=1
-    meas tran delay_half trig v(clk) val=$&threshold td=$&window rise=1 targ v(ready) val=$&threshold td=$&window rise=1
-    meas tran strobe_end trig v(clk) val=$&threshold td=$&window fall=1 targ v(ready) val=$&threshold td=$&sample_time fall=1
-    let slowest = max(slowest, delay)
-    let slowest_half = max(slowest_half, delay_half)
-    let earliest_half = min(earliest_half, delay_half)
-    let earliest_end = min(earliest_end, strobe_end)
-    let latest_end = max(latest_end, strobe_end)
+    set strobes = ( ready )
     if expected < 0.5
-      meas tran delay trig v(clk) val=$&threshold td=$&window rise=1 targ v(zero) val=$&settled td=$&window rise=1
-      meas tran delay_half trig v(clk) val=$&threshold td=$&window rise=1 targ v(zero) val=$&threshold td=$&window rise=1
-      meas tran strobe_end trig v(clk) val=$&threshold td=$&window fall=1 targ v(zero) val=$&threshold td=$&sample_time fall=1
+      set strobes = ( ready zero )
+    end
+    foreach strobe $strobes
+      meas tran delay trig v(clk) val=$&threshold td=$&window rise=1 targ v($strobe) val=$&settled td=$&window rise=1
+      meas tran delay_half trig v(clk) val=$&threshold td=$&window rise=1 targ v($strobe) val=$&threshold td=$&window rise=1
+      meas tran strobe_end trig v(clk) val=$&threshold td=$&window fall=1 targ v($strobe) val=$&threshold td=$&sample_time fall=1
       let slowest = max(slowest, delay)
       let slowest_half = max(slowest_half, delay_half)
       let earliest_half = min(earliest_half, delay_half)

@@ -73,20 +73,25 @@ set msb_value = $&msb_step_mv
 
 * ---- Clocked
 * Steps at 11 and 31 ns, clock edges at 12.5 and 32.5 ns, read at 13 and
-* 33 ns against 29 and 45 ns. The run fails if ZERO rises or the steps are
-* not the 16 codes they mean.
+* 33 ns against 29 and 45 ns. The run fails if ZERO rises, if the clock
+* edges or the steps are not the ones meant.
 alterparam clocked = 1
 reset
 tran 2p 46n 0 10p
+let half_logic = v(vddl)[0]/2
 let sampled = v(xcmp.inpf) - v(xcmp.innf)
 meas tran clocked_down find sampled at = 13n
 meas tran clocked_low find sampled at = 29n
 meas tran clocked_up find sampled at = 33n
 meas tran clocked_high find sampled at = 45n
-meas tran clocked_start find sampled at = 10.9n
+meas tran edge_down when v(ckin)=$&half_logic rise=4
+meas tran edge_up when v(ckin)=$&half_logic rise=9
 meas tran zero_peak max v(zero) from=5n to=46n
 meas tran ready_peak max v(ready) from=12n to=15n
 let clocked_step_mv = 1e3 * (clocked_low - clocked_high)
+if (abs(edge_down - 12.53e-9) > 0.1e-9) | (abs(edge_up - 32.53e-9) > 0.1e-9)
+  echo "Error: the clock edges after the steps came at $&edge_down and $&edge_up, not 1.5 ns after them"
+end
 if (zero_peak > v(vddl)[0]/2) | (ready_peak < v(vddl)[0]/2)
   echo "Error: the clocked run took a zero or no decision"
 end

@@ -66,10 +66,11 @@ if {[info exists ::env(SAR_CORNER)]} {
 set_max_transition 0.2 [get_ports cmp_clk]
 
 # ---- Trim code -------------------------------------------------------------
-# These delays come ahead of the strobes' own, which add to them. The DAC and the comparator's filter are given 2 ns from a code step to
-# the comparator's next decision (dac_step row). The comparator looks at
-# its input once its latch reset is released, so the next code must reach
-# the pins 2 ns before the earliest release a period on.
+# These delays come ahead of the strobes' own, which add to them. The DAC
+# and the comparator's filter are given 2 ns from a code step to the
+# comparator's next decision (dac_step row). The comparator looks at its
+# input once its latch reset is released, so the next code must reach the
+# pins 2 ns before the earliest release a period on.
 set_output_delay -max [expr {2.0 - $gate_min - $release}] -clock clk [get_ports {trim[*]}]
 set_output_delay -min 0.0 -clock clk [get_ports {trim[*]}]
 
@@ -82,9 +83,9 @@ set_output_delay -min 0.0 -clock clk [get_ports half]
 # ready rises when the comparator decides and zero with it on a zero, and
 # both fall when its latch resets. Each clocks six flops of the code on its
 # rising edge and also moves the code directly, two gates from the trim
-# pins. They are timed as
-# clocks once the tree is built. Before that they are plain nets, so that
-# the tree builder leaves the direct gates on the pins themselves.
+# pins. They are timed as clocks once the tree is built. Before that they
+# are plain nets, so that the tree builder leaves the direct gates on the
+# pins themselves.
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set rise_early [expr {$gate_min + $early}]
   set rise_late  [expr {$gate_max + $late}]
