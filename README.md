@@ -92,7 +92,9 @@ That CI run took 163.3 core-minutes of CPU (user 162 min 7 s, system
 `.ci/run`. That is under the 180 core-minutes that a 2-core machine can
 finish within CI's 120 minutes. The run before it, on commit 3c682d3, took
 140.0 core-minutes and 37 min 51 s with the same benches (its sign-off stopped on cmp_decision_warm), so the figure
-moves by some 15% from run to run on this machine.
+moves by some 15% from run to run on this machine. The run on commit a681a3c,
+which only reworked two testbenches' measurements, took 166.4 core-minutes
+(user 165 min 10 s, system 74 s) and 44 min 42 s, with the same verdicts.
 
 The table below gives each bench's time in that run, summed over its runs,
 each run's wall time read from the times of its run folder's files. Each
