@@ -162,14 +162,29 @@ def cell_lines(gates, orders, supply, ground):
     return lines
 
 
-def logic_lines(gates, pins, orders):
+def model_name(cell_type, primitive, last, drives_pin):
+    """Only a cell's output primitive carries the cell's delay, and a cell
+    that drives a pin has a model of its own, since the pin's bridge adds
+    its ramp to the delay."""
+    if not last:
+        return f"{primitive}_inner"
+    cell = cell_type.removeprefix("sg13g2_")
+    return f"{cell}_pin" if drives_pin else f"{cell}_cell"
+
+
+def logic_lines(gates, pins, orders, reset_skew=False):
     """Gates as XSPICE primitives; nets are digital inside, so each pin of
-    the subcircuit goes through a bridge."""
+    the subcircuit goes through a bridge. With reset_skew each flop takes
+    its reset through a buffer of its own delay."""
+    pin_names = {pin for pin, _ in pins}
+
     def digital(node):
-        return node.lower() + "_d" if node in {pin for pin, _ in pins} else node
+        return node.lower() + "_d" if node in pin_names else node
 
     lines = []
+    skew_lines = []
     used = set()
+    flops = 0
     for index, (cell_type, connections) in enumerate(gates, start=1):
         if cell_type not in FUNCTIONS:
             raise ValueError(f"cell {cell_type} has no logic function here")
@@ -177,7 +192,8 @@ def logic_lines(gates, pins, orders):
         expected = set(order) - {"VDD", "VSS"}
         if expected != set(connections):
             raise ValueError(f"gate {index} ({cell_type}) pins differ from the kit cell")
-        for part, (primitive, inputs, output) in enumerate(FUNCTIONS[cell_type]):
+        parts = FUNCTIONS[cell_type]
+        for part, (primitive, inputs, output) in enumerate(parts):
             def resolve(pin):
                 invert = pin.startswith("~")
                 pin = pin.lstrip("~")
@@ -187,16 +203,22 @@ def logic_lines(gates, pins, orders):
                 return ("~" if invert else "") + net
             nodes = [resolve(pin) for pin in inputs]
             out = resolve(output)
-            used.add(primitive)
+            last = part == len(parts) - 1
+            model = model_name(cell_type, primitive, last, connections.get(output) in pin_names)
+            used.add(model)
             name = f"A{index}_{part}"
             if primitive == "d_dff":
-                lines.append(f"{name} {' '.join(nodes)} {out} null {primitive}_gate")
+                if reset_skew:
+                    skew_lines.append(f"A{index}_skew {nodes[3]} g{index}_reset reset_skew_{flops}")
+                    nodes[3] = f"g{index}_reset"
+                    flops += 1
+                lines.append(f"{name} {' '.join(nodes)} {out} null {model}")
             elif primitive in ("d_pullup", "d_pulldown"):
-                lines.append(f"{name} {out} {primitive}_gate")
+                lines.append(f"{name} {out} {model}")
             elif primitive in ("d_inverter", "d_buffer"):
-                lines.append(f"{name} {nodes[0]} {out} {primitive}_gate")
+                lines.append(f"{name} {nodes[0]} {out} {model}")
             else:
-                lines.append(f"{name} [{' '.join(nodes)}] {out} {primitive}_gate")
+                lines.append(f"{name} [{' '.join(nodes)}] {out} {model}")
 
     inputs = [pin for pin, direction in pins if direction == "input"]
     outputs = [pin for pin, direction in pins if direction == "output"]
@@ -204,7 +226,21 @@ def logic_lines(gates, pins, orders):
         f"ASENSE [{' '.join(inputs)}] [{' '.join(digital(pin) for pin in inputs)}] gate_sense",
         f"ADRIVE [{' '.join(digital(pin) for pin in outputs)}] [{' '.join(outputs)}] gate_drive",
     ]
-    return bridges, lines, sorted(used)
+    if reset_skew:
+        skew_lines += skew_models(flops)
+    return bridges, lines, skew_lines, sorted(used)
+
+
+def skew_models(flops):
+    """Flop k is late by skew when bit k of its number, counted in steps of
+    stride, differs from flip. Over strides 1, 2, 4 and so on and both
+    values of flip, every flop is late against every other flop once."""
+    lines = []
+    for flop in range(flops):
+        bit = f"(floor({flop}/stride) - 2*floor({flop}/(2*stride)))"
+        delay = f"{{1p + skew*abs({bit} - flip)}}"
+        lines.append(f".model reset_skew_{flop} d_buffer rise_delay={delay} fall_delay={delay}")
+    return lines
 
 
 # ----------------------------------------------------------------------------
@@ -226,6 +262,10 @@ def main(argv=None):
     parser.add_argument("--title", required=True,
                         help="banner line: file name and a short description")
     parser.add_argument("--note", default="", help="comment put under the banner")
+    parser.add_argument("--name", default="", help="subcircuit name, the top module's by default")
+    parser.add_argument("--reset-skew", action="store_true",
+                        help="with --style logic: each flop's reset through its own delay, "
+                             "set by the parameters stride, flip and skew, for tests only")
     args = parser.parse_args(argv)
 
     try:
@@ -233,21 +273,28 @@ def main(argv=None):
             netlist = json.load(handle)
         orders = read_pin_orders(args.cells)
         gates, pins = read_netlist(netlist, args.top, args.ports.split())
-        header = f".subckt {args.top} {' '.join(pin for pin, _ in pins)} {args.supply} {args.ground}"
+        name = args.name or args.top
+        header = f".subckt {name} {' '.join(pin for pin, _ in pins)} {args.supply} {args.ground}"
+        if args.reset_skew:
+            if args.style != "logic":
+                raise ValueError("--reset-skew needs --style logic")
+            header += " stride=1 flip=0 skew=0"
         if args.style == "cells":
             body = ["* Gates"] + cell_lines(gates, orders, args.supply, args.ground)
         else:
-            bridges, gate_lines, used = logic_lines(gates, pins, orders)
+            bridges, gate_lines, skew_lines, used = logic_lines(gates, pins, orders,
+                                                                 args.reset_skew)
             with open(args.models) as handle:
                 models = [line.rstrip("\n") for line in handle]
             declared = {line.split()[1] for line in models
                         if line.lower().startswith(".model")}
-            absent = [f"{primitive}_gate" for primitive in used
-                      if f"{primitive}_gate" not in declared]
-            absent += [name for name in ("gate_sense", "gate_drive") if name not in declared]
+            absent = [model for model in used + ["gate_sense", "gate_drive"]
+                      if model not in declared]
             if absent:
                 raise ValueError(f"{args.models} lacks {' '.join(absent)}")
             body = ["* Pins"] + bridges + ["", "* Gates"] + gate_lines + [""] + models
+            if skew_lines:
+                body += ["", "* Reset skew"] + skew_lines
     except (OSError, ValueError, json.JSONDecodeError) as error:
         print(f"gates_spice: {error}", file=sys.stderr)
         return 1
@@ -261,7 +308,7 @@ def main(argv=None):
     print()
     print(header)
     print("\n".join(body))
-    print(f".ends {args.top}")
+    print(f".ends {name}")
     return 0
 
 

@@ -28,16 +28,18 @@ set_load 0.020 [get_ports done]
 
 # ---- Comparator ------------------------------------------------------------
 # cmp_clk is the comparator's clock. Its figures come from the comparator
-# bench (30 mismatch samples) at the analog corner that goes with each
-# Liberty corner, slow_cold with the slow one and fast_hot with the fast
-# one, and count from the comparator's clock edge:
+# bench (30 mismatch samples) and count from the comparator's clock edge.
+# The slow Liberty corner takes them at the comparator's slowest point (ss
+# MOS, 85 C, 3.135 V) and keeps the strobe end at slow_cold as a second hold
+# case, so that its strobe end spans both points. The fast Liberty corner
+# takes them at fast_hot.
 #
-#                                          slow    fast
-#   strobe at half VDDL, latest            1.85    1.27
-#   strobe at half VDDL, earliest          1.69    1.19
-#   strobe end after the falling edge      1.69    1.64   earliest
-#                                          1.81    1.71   latest
-#   latch reset released                   0.50    0.31   earliest
+#                                          slowest  slow_cold  fast_hot
+#   strobe at half VDDL, latest             1.50       -        1.27
+#   strobe at half VDDL, earliest           1.34       -        1.19
+#   strobe end after the falling edge       1.69      1.69      1.64   earliest
+#                                           1.81      1.81      1.71   latest
+#   latch reset released                    0.50       -        0.31   earliest
 #
 # The path from clk to cmp_clk is held within a window at each corner, so
 # that the comparator's edge is bounded both ways. Without a corner, as in
@@ -47,16 +49,28 @@ if {[info exists ::env(SAR_CORNER)]} {
   set corner $::env(SAR_CORNER)
 }
 array set comparator {
-  slow,gate_min 0.33  slow,gate_max 0.45  slow,gate_fall_min 0.25
-  slow,late 1.85  slow,early 1.69  slow,end_early 1.69  slow,end_late 1.81  slow,release 0.50
-  slow,gates 0.5
-  fast,gate_min 0.10  fast,gate_max 0.25  fast,gate_fall_min 0.08
-  fast,late 1.27  fast,early 1.19  fast,end_early 1.64  fast,end_late 1.71  fast,release 0.31
-  fast,gates 0.2
+  slowest,late   1.50  slowest,early   1.34  slowest,end_early   1.69  slowest,end_late   1.81
+  slowest,release   0.50
+  slow_cold,end_early 1.69  slow_cold,end_late 1.81
+  fast_hot,late  1.27  fast_hot,early  1.19  fast_hot,end_early  1.64  fast_hot,end_late  1.71
+  fast_hot,release  0.31
 }
-foreach name {gate_min gate_max gate_fall_min late early end_early end_late release gates} {
-  set $name $comparator($corner,$name)
+array set logic {
+  slow,gate_min 0.28  slow,gate_max 0.45  slow,gate_fall_min 0.25  slow,gates 0.5
+  fast,gate_min 0.10  fast,gate_max 0.25  fast,gate_fall_min 0.08  fast,gates 0.2
 }
+array set points {
+  slow {slowest slow_cold}
+  fast {fast_hot}
+}
+foreach name {gate_min gate_max gate_fall_min gates} {
+  set $name $logic($corner,$name)
+}
+foreach name {late early release} {
+  set $name $comparator([lindex $points($corner) 0],$name)
+}
+set end_early [tcl::mathfunc::min {*}[lmap point $points($corner) {set comparator($point,end_early)}]]
+set end_late  [tcl::mathfunc::max {*}[lmap point $points($corner) {set comparator($point,end_late)}]]
 
 set_max_delay $gate_max -from [get_ports clk] -to [get_ports cmp_clk]
 if {[info exists ::env(SAR_CORNER)]} {
@@ -123,28 +137,25 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_output_delay -min [expr {-$gates}] -clock ready -clock_fall -add_delay [get_ports {trim[*]}]
   set_false_path -hold -from [get_ports {override_en override[*]}] -fall_to [get_clocks {zero ready}]
 
-  # idle clears the decision flops until the falling edge that arms the
-  # search. The comparator first fires on the rising edge after it, so the
-  # first strobe comes about a period after idle drops, and the release is
-  # timed against that strobe rather than the one 20 ps after the edge.
+  # idle clears the decision flops until the falling edge that releases
+  # the search. The comparator first fires on the rising edge after it, so
+  # the first strobe comes about a period after idle drops, and the release
+  # is timed against that strobe rather than the one 20 ps after the edge.
   set_multicycle_path -setup 2 -fall_from [get_clocks clk] -to [get_clocks {zero ready}]
   set_multicycle_path -hold 1 -fall_from [get_clocks clk] -to [get_clocks {zero ready}]
 }
 
 # ---- Other pins ------------------------------------------------------------
-# override_en, override, rst_n and done connect outside the macro, where
-# registers on clk are given a fifth of the period. override_en and override
-# are taken as launched on the rising edge and done as read on it.
+# override_en, override and done connect outside the macro, where registers
+# on clk are given a fifth of the period. override_en and override are taken
+# as launched on the rising edge and done as read on it.
 set_input_delay  -max 0.8 -clock clk [get_ports {override_en override[*]}]
 set_input_delay  -min 0.0 -clock clk [get_ports {override_en override[*]}]
 set_output_delay -max 0.8 -clock clk [get_ports done]
 set_output_delay -min 0.0 -clock clk [get_ports done]
 
-# rst_n is taken as launched on the falling edge. It also gates cmp_clk,
-# and an enable of that gate may only move while clk is low.
-set_input_delay -max 0.8 -clock clk -clock_fall [get_ports rst_n]
-set_input_delay -min 0.0 -clock clk -clock_fall [get_ports rst_n]
-
-# Asserting rst_n forces trim, half and done to their reset values at once,
-# and releasing it changes none of them, so no register reads these paths.
-set_false_path -from [get_ports rst_n] -to [all_outputs]
+# ---- Reset -----------------------------------------------------------------
+# rst_n is asynchronous. It clears the two synchronizer flops at once, and
+# its release is timed from the second one, whose output releases the other
+# flops, so no path from the port itself is timed.
+set_false_path -from [get_ports rst_n]

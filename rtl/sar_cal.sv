@@ -18,10 +18,11 @@ module sar_cal (
 );
 
     logic       rst;
+    logic [1:0] release_sync;
+    logic       idle;
+    logic       run;
     logic [5:0] trial;
     logic [5:0] deciding;
-    logic       run;
-    logic       idle;
     logic       half_q;
     logic       done_q;
     logic [5:0] zero_at;
@@ -34,38 +35,50 @@ module sar_cal (
     (* keep *) logic [5:0] held_n;
 
     // Reset
-    // The flops reset from an inverted net rather than from the rst_n port.
-    // A testbench that drives rst_n low before any process waits on it gives
-    // the flops an edge at time 0 only through this net's first evaluation.
+    // RST_N clears the two synchronizer flops at once and the rest through
+    // idle, and its release reaches the rest at the second falling edge. The
+    // second flop releases the search itself, so run and idle both follow
+    // that one flop and never disagree. An RST_N edge inside a flop's
+    // recovery window moves the start by one period and nothing else. On
+    // the edge that releases them the other flops keep their reset values
+    // anyway, because run is still low ahead of it.
+    //
+    // The synchronizer flops reset from an inverted net rather than from the
+    // rst_n port. A testbench that drives rst_n low before any process waits
+    // on it gives the flops an edge at time 0 only through this net's first
+    // evaluation.
     assign rst = ~rst_n;
 
-    // Sequence, falling edge
-    // The first falling edge after reset only arms run, so the first
-    // decision is on the rising edge after it. trial walks one bit a period
-    // and run drops after the sixth comparator clock.
     always_ff @(negedge clk or posedge rst) begin
-        if (rst) begin
+        if (rst)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign idle = ~release_sync[1];
+    assign run  = release_sync[1] & half_q;
+
+    // Sequence, falling edge
+    // The edge that releases the search leaves trial as it is, so the first
+    // decision is on the rising edge after it. trial walks one bit a period
+    // and half_q, and with it run, drops after the sixth comparator clock.
+    always_ff @(negedge clk or posedge idle) begin
+        if (idle) begin
             trial  <= 6'b100000;
-            run    <= 1'b0;
             half_q <= 1'b1;
-            idle   <= 1'b1;
         end else if (run) begin
             trial <= trial >> 1;
-            if (trial[0]) begin
-                run    <= 1'b0;
+            if (trial[0])
                 half_q <= 1'b0;
-            end
-        end else if (!done_q) begin
-            run  <= 1'b1;
-            idle <= 1'b0;
         end
     end
 
     // Bit under decision, rising edge
     // deciding moves on the edge that fires the comparator and holds
     // through the decision.
-    always_ff @(posedge clk or posedge rst) begin
-        if (rst) begin
+    always_ff @(posedge clk or posedge idle) begin
+        if (idle) begin
             deciding <= 6'b0;
             done_q   <= 1'b0;
         end else begin
@@ -81,10 +94,9 @@ module sar_cal (
     // bit under decision as decided, zero as cleared. Bit j is set for its
     // trial once bit j+1 is decided.
     //
-    // These flops clear while the search is idle, from reset to the edge
-    // that arms it, rather than on rst itself. A reset held from power-up
-    // thus reaches them through the first clock edge, as it reaches the
-    // other flops, although their own clocks do not run.
+    // These flops clear while the search is idle, like the rest. Their own
+    // clocks do not run in reset, so a reset held from power-up reaches them
+    // only through idle.
     always_ff @(posedge ready or posedge idle) begin
         if (idle)
             ready_at <= 6'b0;
@@ -118,8 +130,8 @@ module sar_cal (
         trim      = ~((held_n & setting_n) | (zero ? live : 6'b0));
     end
 
-    assign cmp_clk = clk & run & rst_n;
-    assign half    = half_q | rst;
-    assign done    = done_q & rst_n;
+    assign cmp_clk = clk & run;
+    assign half    = half_q;
+    assign done    = done_q;
 
 endmodule

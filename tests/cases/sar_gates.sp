@@ -13,17 +13,17 @@ sar_gates: SAR search of the gate netlist against a test comparator
 
 * Timeline (ns)
 * 0-9 reset with the clock running, outputs read at 1
-* 9 first release, search ends at 36
-* 40-50 override asserted
-* 56-61 second reset, offset steps at 58, search ends at 88
+* 9 first release, search ends at 40
+* 44-54 override asserted
+* 60-65 second reset, offset steps at 62, search ends at 96
 
 * Supplies and stimulus
 VL    VDDL   0 {vdd_logic}
 VCLK  clk_s  0 PULSE(0 {vdd_logic} 0 50p 50p 1.95n 4n)
 RCLK  clk_s  CLK    100
-VRST  rst_s  0 PWL(0 0 9n 0 9.05n {vdd_logic} 56n {vdd_logic} 56.05n 0 61n 0 61.05n {vdd_logic})
+VRST  rst_s  0 PWL(0 0 9n 0 9.05n {vdd_logic} 60n {vdd_logic} 60.05n 0 65n 0 65.05n {vdd_logic})
 RRST  rst_s  RST_N  1k
-VOEN  oen_s  0 PWL(0 0 40n 0 40.05n {vdd_logic} 50n {vdd_logic} 50.05n 0)
+VOEN  oen_s  0 PWL(0 0 44n 0 44.05n {vdd_logic} 54n {vdd_logic} 54.05n 0)
 ROEN  oen_s  OVR_EN 1k
 VHI   VHI    0 {vdd_logic}
 
@@ -34,7 +34,7 @@ XDUT  CLK RST_N READY ZERO OVR_EN 0 VHI VHI 0 VHI 0
 
 * Test comparator
 * The IF output falls one LSB for each code step above mid-scale (32).
-VOFS  offset 0 PWL(0 {offset_high} 58n {offset_high} 58.1n {offset_low})
+VOFS  offset 0 PWL(0 {offset_high} 62n {offset_high} 62.1n {offset_low})
 BIF   if_out 0 V = lsb*(v(offset) + 32 - (v(T0) + 2*v(T1) + 4*v(T2)
 + + 8*v(T3) + 16*v(T4) + 32*v(T5))/vdd_logic)
 * It decides at the rising edge of CMP_CLK. READY rises 1 ns later, with
@@ -57,7 +57,7 @@ RZRO  zero_a  ZERO  1k
 
 .include $ROOT/cells/sar_cal.spice
 
-.tran 5p 92n
+.tran 5p 100n
 
 .control
 run
@@ -67,23 +67,23 @@ let code = (v(t0) gt 0.6) + 2*(v(t1) gt 0.6) + 4*(v(t2) gt 0.6) + 8*(v(t3) gt 0.
 meas tran start_read    find code at=1n
 meas tran half_start    find v(half) at=1n
 meas tran clock_start   find v(cmp_clk) at=1n
-meas tran landed_high   find code at=38n
-meas tran override_read find code at=46n
-meas tran restored_read find code at=54n
-meas tran reset_read    find code at=58n
-meas tran landed_low    find code at=90n
-meas tran half_reset    find v(half) at=58n
-meas tran half_done     find v(half) at=90n
-meas tran done_reset    find v(done) at=58n
-meas tran done_done     find v(done) at=90n
+meas tran landed_high   find code at=42n
+meas tran override_read find code at=50n
+meas tran restored_read find code at=58n
+meas tran reset_read    find code at=62n
+meas tran landed_low    find code at=98n
+meas tran half_reset    find v(half) at=62n
+meas tran half_done     find v(half) at=98n
+meas tran done_reset    find v(done) at=62n
+meas tran done_done     find v(done) at=98n
 
 * Comparator clock pulses, from the area of the 2 ns pulses
-meas tran clk_area_high integ v(cmp_clk) from=0  to=56n
-meas tran clk_area_low  integ v(cmp_clk) from=56n to=92n
+meas tran clk_area_high integ v(cmp_clk) from=0  to=60n
+meas tran clk_area_low  integ v(cmp_clk) from=60n to=100n
 
 * Expected code is the highest one that leaves the IF output positive
-meas tran offset_first  find v(offset) at=30n
-meas tran offset_second find v(offset) at=80n
+meas tran offset_first  find v(offset) at=34n
+meas tran offset_second find v(offset) at=88n
 let expected_high = floor(offset_first + 32)
 let expected_low  = floor(offset_second + 32)
 let supply = mean(v(vddl))
