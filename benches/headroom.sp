@@ -6,9 +6,22 @@
 
 .param frf=6.0g flo=5.9g arf=0.1784 alo=0.4472 t_rf=0 t_lo=0 c_couple=10p
 
+* IREF cases
+* iref_ua sets the final IREF. With iref_late_ns above zero, IREF starts at
+* 1 nA and rises over iref_edge_ns from that time, while the LO runs. An
+* absent IREF is taken as 1 nA, because with none the operating point
+* failed at cold_high.
+.param iref_ua=100 iref_late_ns=0 iref_edge_ns=10 iref_absent_ua=0.001
+.csparam iref_target = {iref_ua * 1e-6}
+.csparam iref_absent = {iref_absent_ua * 1e-6}
+.csparam late = {iref_late_ns * 1e-9}
+.csparam edge = {iref_edge_ns * 1e-9}
+
 VCC   VCC 0 {vdd}
 VDDL  VDDL 0 {vdd_logic}
-IREF  VCC IREF 100u
+IREF  VCC IREF pwl(0 {iref_late_ns > 0 ? iref_absent_ua * 1e-6 : iref_ua * 1e-6}
++     {max(iref_late_ns, 1) * 1e-9} {iref_late_ns > 0 ? iref_absent_ua * 1e-6 : iref_ua * 1e-6}
++     {(max(iref_late_ns, 1) + iref_edge_ns) * 1e-9} {iref_ua * 1e-6})
 
 VLOW  LOW 0 0
 VHIGH HIGH 0 {vdd_logic}
@@ -29,8 +42,44 @@ ROV5  OVR5 HIGH 1k
 .options method=gear reltol=1e-3 xtrtol=7 klu
 .control
 set noaskquit
-save v(vcc) v(iref) v(xdut.qep) v(xdut.qen) v(xdut.xp) v(xdut.xn) v(xdut.vbrf) v(xdut.vlo) v(xdut.ifpi) v(xdut.ifni) v(xdut.xgm.ep1) v(xdut.xgm.ep2) v(xdut.xgm.ep3) v(xdut.xgm.ep4) v(xdut.xgm.ep5) v(xdut.xgm.ep6) v(xdut.xgm.ep7) v(xdut.xgm.ep8) v(xdut.xgm.en1) v(xdut.xgm.en2) v(xdut.xgm.en3) v(xdut.xgm.en4) v(xdut.xgm.en5) v(xdut.xgm.en6) v(xdut.xgm.en7) v(xdut.xgm.en8) v(xdut.xamp.cn) v(xdut.xamp.cp) v(xdut.xamp.fc) v(xdut.xamp.tail) v(xdut.xbias.n1) v(xdut.xbias.nr) v(xdut.xbias.vbc) v(xdut.xbias.esv) v(xdut.xbias.mc1) v(xdut.xbias.em1) v(xdut.xbias.mct) v(xdut.xbias.et) v(xdut.xbias.rc) v(xdut.xbias.re) v(xdut.xbias.keeptop) v(xdut.xbias.keepmid) v(xdut.xbias.keepr) v(xdut.xbias.lobase) v(xdut.xbias.lomid) v(xdut.xbias.loref)
-tran 1p 15n 0 6p
+save v(vcc) v(iref) @iref[current] v(xdut.qep) v(xdut.qen) v(xdut.xp) v(xdut.xn) v(xdut.vbrf) v(xdut.vlo) v(xdut.ifpi) v(xdut.ifni) v(xdut.xgm.ep1) v(xdut.xgm.ep2) v(xdut.xgm.ep3) v(xdut.xgm.ep4) v(xdut.xgm.ep5) v(xdut.xgm.ep6) v(xdut.xgm.ep7) v(xdut.xgm.ep8) v(xdut.xgm.en1) v(xdut.xgm.en2) v(xdut.xgm.en3) v(xdut.xgm.en4) v(xdut.xgm.en5) v(xdut.xgm.en6) v(xdut.xgm.en7) v(xdut.xgm.en8) v(xdut.xamp.cn) v(xdut.xamp.cp) v(xdut.xamp.fc) v(xdut.xamp.tail) v(xdut.xbias.n1) v(xdut.xbias.nr) v(xdut.xbias.vbc) v(xdut.xbias.esv) v(xdut.xbias.esk) v(xdut.xbias.drop) v(xdut.xbias.mc1) v(xdut.xbias.em1) v(xdut.xbias.mct) v(xdut.xbias.et) v(xdut.xbias.rc) v(xdut.xbias.re) v(xdut.xbias.keeptop) v(xdut.xbias.keepmid) v(xdut.xbias.keepr) v(xdut.xbias.kref) v(xdut.xbias.kcol) v(xdut.xbias.kemit) v(xdut.xbias.lobase) v(xdut.xbias.lomid) v(xdut.xbias.loref)
+
+* Run length
+* The late case runs 5 ns past the end of the IREF edge, where its Vce
+* peaks.
+let stop = 15n
+set case = max
+if late > 0
+  let stop = late + edge + 5n
+  set case = late_iref
+else
+  if iref_target <= iref_absent
+    set case = no_iref
+  end
+end
+tran 1p $&stop 0 6p
+
+* stimulus read back
+let iref_now = @iref[current]
+let iref_end = iref_now[length(time) - 1]
+if abs(iref_end - iref_target) > 0.1u
+  echo "headroom: IREF ended at $&iref_end A, not $&iref_target A"
+  quit 1
+end
+if late > 0
+  let before = time lt late
+  let leak = vecmax(abs(iref_now - iref_absent) * before)
+  if leak > 0.1n
+    echo "headroom: IREF moved by $&leak A from $&iref_absent A before its late start"
+    quit 1
+  end
+else
+  let spread = vecmax(abs(iref_now - iref_target))
+  if spread > 0.1n
+    echo "headroom: IREF moved by $&spread A from $&iref_target A"
+    quit 1
+  end
+end
 
 .include $ROOT/benches/vce_groups.spice
 
@@ -61,10 +110,10 @@ while index < length(time)
   let index = index + 1
 end
 let worst_ns = worst_time * 1e9
-echo "vce_max_v = $&worst"
-echo "vce_max_group = $&worst_group"
-echo "vce_max_time_ns = $&worst_ns"
+echo "vce_{$case}_v = $&worst"
+echo "vce_{$case}_group = $&worst_group"
+echo "vce_{$case}_time_ns = $&worst_ns"
 let pick = worst_group
-echo "vce_max: $vce_names[$&pick] at $&worst_ns ns"
+echo "vce_{$case}: $vce_names[$&pick] at $&worst_ns ns"
 .endc
 .end

@@ -52,7 +52,11 @@ let vce36 = v(xdut.xbias.keepmid) - v(xdut.xbias.keepr)
 let vce37 = v(xdut.xbias.lobase) - v(xdut.xbias.lomid)
 let vce38 = v(xdut.xbias.lomid) - v(xdut.xbias.loref)
 let vce39 = v(vcc) - v(xdut.vlo)
+let vce40 = v(xdut.vbrf) - v(xdut.xbias.esk)
+let vce41 = v(xdut.xbias.drop) - v(xdut.xbias.esv)
+let vce42 = v(xdut.xbias.kref)
+let vce43 = v(xdut.xbias.kcol) - v(xdut.xbias.kemit)
 
 * Group count and names
-let vce_groups = 39
-set vce_names = ( xgm.xqp1 xgm.xqp2 xgm.xqp3 xgm.xqp4 xgm.xqp5 xgm.xqp6 xgm.xqp7 xgm.xqp8 xgm.xqn1 xgm.xqn2 xgm.xqn3 xgm.xqn4 xgm.xqn5 xgm.xqn6 xgm.xqn7 xgm.xqn8 xquad.xq3a-h xquad.xq4a-h xquad.xq5a-h xquad.xq6a-h xamp.xqa1-8 xamp.xqb1-8 xamp.xqfn xamp.xqfp xclp.xqcp xclp.xqcn xbias.xqd1 xbias.xqd2 xbias.xqvb/xqvk xbias.xqvd xbias.xqsv/xqsk xbias.xqm1/xqmk xbias.xqt/xqtk xbias.xqr xbias.xqk1 xbias.xqk2 xbias.xqld1 xbias.xqld2 xbias.xqla )
+let vce_groups = 43
+set vce_names = ( xgm.xqp1 xgm.xqp2 xgm.xqp3 xgm.xqp4 xgm.xqp5 xgm.xqp6 xgm.xqp7 xgm.xqp8 xgm.xqn1 xgm.xqn2 xgm.xqn3 xgm.xqn4 xgm.xqn5 xgm.xqn6 xgm.xqn7 xgm.xqn8 xquad.xq3a-h xquad.xq4a-h xquad.xq5a-h xquad.xq6a-h xamp.xqa1-8 xamp.xqb1-8 xamp.xqfn xamp.xqfp xclp.xqcp xclp.xqcn xbias.xqd1 xbias.xqd2 xbias.xqvb/xqvk xbias.xqvd xbias.xqsv xbias.xqm1/xqmk xbias.xqt/xqtk xbias.xqr xbias.xqk1 xbias.xqk2 xbias.xqld1 xbias.xqld2 xbias.xqla xbias.xqsk xbias.xqlk xbias.xqka xbias.xqkb )

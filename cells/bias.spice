@@ -13,18 +13,35 @@ XQD1  IREF IREF N1 VSS npn13G2 Nx=1
 XQD2  N1 N1 NR VSS npn13G2 Nx=1
 XR0   NR VSS VSS rppd w=1u l=28.88u      ; 7 kohm, trimmed for the mirror base currents
 
-* Keep-alive stack
+* Keep-alive reference
 * Fed from VCC, so the bias starts without IREF and holds every npn13G2
 * under 1.5 V while IREF is late or absent. Each keep-alive transistor below
-* shares its emitter with the IREF one, which takes over once IREF flows
-* because the keep-alive level sits 0.08 V (fast_hot) to 0.4 V (slow_cold)
-* lower. The level rises with VCC - 2 Vbe, which keeps the VBRF follower
-* at 1.43 V at fast_hot with IREF absent.
-XRK1  VCC KEEPG VSS rppd w=1u l=50u       ; 12 kohm
-XRK2  KEEPG KEEPTOP VSS rppd w=1u l=24.7u ; cascode gate 0.4 V over KEEPTOP
+* shares its emitter with the IREF one, which takes over once IREF flows.
+* The keep-alive level is the IREF level less 75 to 135 mV at every corner
+* and crossing. A closer level lets the keep-alive half of each pair shift
+* the IREF branch currents by more than 0.5%. The IREF level is 100 uA in
+* rppd, so the stack runs on a Delta-Vbe current from XQKA and XQKB into
+* rhigh, whose fall against rppd at bcs and with temperature offsets the
+* rise of Delta-Vbe. A level built from VCC less two Vbe lay 75 to 385 mV
+* under. XCKG holds KGATE down while VCC ramps. Without it the PMOS gates
+* followed VCC, the stack waited some 50 ns for XQKB and the VBRF follower
+* Vce reached 1.65 V at slow_cold with IREF absent.
+XRKA  VCC KREF VSS rppd w=0.5u l=78u      ; 60 uA
+XQKA  KREF KREF VSS VSS npn13G2 Nx=1
+XQKB  KCOL KREF KEMIT VSS npn13G2 Nx=8
+XRKB  KEMIT VSS VSS rppd w=1u l=15.8u     ; 20 uA, 82 mV of Delta-Vbe
+XMKC  KGATE VB KCOL VSS sg13_hv_nmos w=10u l=0.5u ng=1   ; XQKB Vce under 0.9 V
+XMKD  KGATE KGATE VCC VCC sg13_hv_pmos w=10u l=2u ng=1
+XMKS  KEEPTOP KGATE VCC VCC sg13_hv_pmos w=30u l=2u ng=3  ; 60 uA
+XCKG  KGATE VSS cap_cmim w=8u l=8u       ; 0.1 pF
 XQK1  KEEPTOP KEEPTOP KEEPMID VSS npn13G2 Nx=1
 XQK2  KEEPMID KEEPMID KEEPR VSS npn13G2 Nx=1
-XRK0  KEEPR VSS VSS rppd w=1u l=32u       ; 68 uA at tt
+XRK0  KEEPR VSS VSS rhigh w=1u l=7.15u    ; 10 kohm
+
+* Cascode gates
+XRG1  VCC KEEPG VSS rppd w=1u l=34u       ; 0.74 VCC
+XRG2  KEEPG KCAS VSS rppd w=1u l=12u      ; 0.66 VCC
+XRG3  KCAS VSS VSS rppd w=1u l=88u
 
 * ----------------------------------------------------------------------------
 * VBRF follower
@@ -36,10 +53,21 @@ XRK0  KEEPR VSS VSS rppd w=1u l=32u       ; 68 uA at tt
 XQVB  VBC IREF VBRF VSS npn13G2 Nx=1
 XQVK  VBC KEEPTOP VBRF VSS npn13G2 Nx=1
 XQVD  VCC VCC VBC VSS npn13G2 Nx=1
-XQSV  VBRF N1 ESV VSS npn13G2 Nx=1      ; 0.3 mA follower sink
-XQSK  VBRF KEEPMID ESV VSS npn13G2 Nx=1
-XRSV  ESV VSS VSS rppd w=2u l=19.2u      ; R0/3
 XCVB  VBRF VSS cap_cmim w=30u l=30u      ; 1.35 pF, RF common mode
+
+* Follower sink and keep-alive VLO drop
+* The 0.3 mA sink is split. XQSK carries 0.1 mA from the keep-alive stack
+* in both states. The IREF part, 0.2 mA in XQSV, goes to the VLO replica
+* through XQLK while IREF is absent, so VBRF sits one VT ln 3 higher and
+* VLO 40 to 85 mV lower. That holds the Gm Vce within 55 mV of its IREF
+* value although the keep-alive level is lower. XQLA limits the drop at
+* fast_hot.
+XQSV  VBRF N1 ESV VSS npn13G2 Nx=1
+XQLK  DROP KEEPMID ESV VSS npn13G2 Nx=1
+XRSV  ESV VSS VSS rppd w=2u l=28.8u
+XMLK  RD KCAS DROP VSS sg13_hv_nmos w=10u l=0.5u ng=1   ; XQLK Vce under 1.5 V
+XQSK  VBRF KEEPMID ESK VSS npn13G2 Nx=1
+XRSK  ESK VSS VSS rppd w=2u l=50u
 
 * ----------------------------------------------------------------------------
 * Bleed reference VBP and DAC reference VBDAC

@@ -584,3 +584,94 @@ logic takes a decision whenever it comes, and lateness is judged by the
 decision rows. Its run is also 0.5 ns longer, so that the last strobe ends
 inside it with ss MOS at 85 C.
 
+
+42 Reset release inside the recovery window
+===========================================
+
+RST_N reached every flop's reset through one inverter, and the falling edge
+after its release set run and cleared idle, two separate flops. On the gate
+netlist with flop resets up to 50 ps apart (the sar_release deck at tt, on
+the RTL of commit 9d034a9), 30 of 451 searches ended with DONE high on a
+wrong code: the three skew patterns that release run's flop before idle's,
+at every release from 20 ps before the edge to 25 ps after it. idle stayed
+set, the decision flops stayed clear, and DONE rose on code 32. RST_N now
+clears two synchronizer flops on the falling edge at once and releases the
+rest at the second falling edge, and that flop also starts the search, so
+run and idle follow one flop. The deck gives 0 of 451 at tt, slow_cold and
+fast_hot, and DONE rises one period (4 ns) later for the same release.
+
+43 cmp_clk below its window at the slow Liberty corner
+======================================================
+
+The first flow run of the synchronized reset missed hold by 0.028 ns.
+Without rst_n in its cone the cmp_clk gate maps to an and2 instead of an
+and3, and clk to cmp_clk took 0.302 ns against the 0.33 ns lower bound of
+the window that the constraints hold it in. That bound only keeps the
+comparator's clock edge inside what the strobe timing assumes, so it was
+lowered to 0.28 ns. The earliest strobe then comes earlier too, which
+tightens the trim deadline by 0.05 ns. Hold is met by 0.021 ns.
+
+44 A lost edge in one long release run
+======================================
+
+The first version of the sar_release deck stepped the RST_N release with
+one repeating PULSE source (a period of 13 CLK periods plus 5 ps, 2 ps
+edges) in a single 2.1 us run. Its read-back found one release at -62.8 ps
+instead of -65 ps, because one time step of 6.5 ps went from 0 V straight
+to 1.2 V and stepped over the end of that edge. The deck now runs each
+release as its own short transient, which takes 13 to 16 s in all.
+
+45 Gate delays the same at every corner
+=======================================
+
+The XSPICE gate models gave every primitive 40 ps and every flop 110 ps
+from clock to output at every corner, so a cell made of several primitives,
+such as a22oi, counted its delay more than once, and strobe to trim pin
+took 0.17 ns everywhere. Each cell now takes the delay of the kit's Liberty
+at its own load, on its output primitive only, at the Liberty corner that
+the logic supply selects: slow at 1.14 V (slow_cold and the comparator's
+slowest point), typical at 1.2 V and fast at 1.26 V. Strobe to trim pin is
+now 0.36 ns at slow_cold and 0.24 ns at tt (stand-in comparator). A chain
+of the kit's nand2_1 transistor cells takes 49 ps a stage at fast_hot,
+against 64 ps at the typical Liberty point and 42 ps at the fast one, so
+fast_hot takes the fast delays.
+
+46 Keep-alive level under the IREF level with the LO running
+============================================================
+
+With IREF absent and the LO (0 dBm) and RF (-8 dBm) present, the
+keep-alive reference held VBRF 0.08 to 0.39 V under its IREF level while
+VLO stayed where it was, so the Gm Vce reached 1.505 V at tt, 1.512 V at
+fast_hot, 1.501 V at slow_cold and 1.573 V at the cold_high crossing. The
+start-up testbench has no LO or RF and did not see it. The keep-alive level
+was VCC less two Vbe, which rises with VCC and temperature, while the IREF
+level (100 uA in rppd) follows only the sheet resistance, so it lay 73 to
+386 mV under the IREF level over the corners and crossings. The keep-alive
+stack now runs on a Delta-Vbe current into rhigh and lies 76 to 132 mV
+under. A closer level does not help: each keep-alive device shares its
+emitter with the IREF one, and a stack 52 mV under shifted the IREF branch
+currents by 1.0 % at tt, against at most 0.50 % now. The VBRF sink is split
+instead, and its IREF part lowers VLO through the replica while IREF is
+absent, which holds the Gm Vce within about 55 mV of its IREF value. The
+highest Vce with IREF absent is 1.478 V at fast_hot and 1.469 V at
+cold_high, and with IREF rising while the LO runs 1.491 V at slow_cold, in
+the if_amp pair (headroom_iref bench).
+
+47 Keep-alive reference too slow for a 20 ns ramp
+=================================================
+
+The first Delta-Vbe reference fed the keep-alive stack through a PMOS
+mirror whose gates followed VCC during the supply ramp, and the stack
+waited some 50 ns for its 20 uA to pull them down. With IREF absent the
+VBRF follower Vce reached 1.65 V at slow_cold and 1.58 V at fast_hot
+(startup_vce). A 0.1 pF capacitor from the gate node to VSS holds it down
+during the ramp, and vce_no_iref now reads 1.358 V and 1.467 V there.
+Capacitors of 0.2, 0.35 and 0.65 pF slowed the settling and gave 1.486,
+1.494 and 1.493 V at fast_hot.
+
+48 Headroom operating point with IREF at 0 A
+============================================
+
+The headroom testbench with IREF at exactly 0 A stopped in its operating
+point at the cold_high crossing ('timestep too small'), in both IREF
+cases. An absent IREF is now 1 nA, as the start-up testbench takes it.
