@@ -194,34 +194,57 @@ def check_source(name, time, values, start, stop, emf, tolerance=0.02):
 # Benches
 # ----------------------------------------------------------------------------
 
+def run_kind(path):
+    """'nominal' or 'sample', as the deck wrote it; a sample run stops after
+    the code sweep and has no RF tone."""
+    if path is None:
+        return "nominal"
+    try:
+        with open(path) as handle:
+            kind = handle.read().strip()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if kind not in ("nominal", "sample"):
+        raise MeasureError(f"{path}: run kind {kind!r} is neither nominal nor sample")
+    return kind
+
+
 def mixer(arguments):
     table = read_table(arguments.data)
     time = column(table, "time")
     differential = column(table, "vif")
     nanosecond = 1e-9
-
-    # stimulus read back: LO through the calibration, RF tone, their difference
-    lo_hz = check_source("LO", time, column(table, "vlosource"),
-                         (arguments.first_decision - 1.0) * nanosecond,
-                         arguments.tone_at * nanosecond, arguments.lo_emf)
-    tone_start = arguments.tone_at * nanosecond
-    tone_stop = tone_start + arguments.tone_periods / (arguments.if_hz)
-    rf_hz = check_source("RF", time, column(table, "vrfsource"), tone_start, tone_stop,
-                         arguments.rf_emf)
-    if abs(abs(rf_hz - lo_hz) - arguments.if_hz) > 0.005 * arguments.if_hz:
-        raise MeasureError(f"RF {rf_hz:.6g} Hz and LO {lo_hz:.6g} Hz do not give the IF")
-
-    landed = landed_code(table, arguments.done_at, arguments.logic_threshold)
-
-    # code windows of whole LO periods, each with the code read on the pins:
-    # the landed code, then the forced sweep
-    length = lo_window(arguments.average_ns, lo_hz)
+    kind = run_kind(arguments.kind)
     try:
         codes = [int(code) for code in arguments.codes.split(",")]
     except ValueError:
         raise MeasureError(f"codes {arguments.codes!r} are not integers")
     if len(set(codes)) < 2 or not all(0 <= code <= 63 for code in codes):
         raise MeasureError(f"codes {arguments.codes!r}: two or more from 0 to 63")
+    sweep_end = arguments.steps_at + len(codes) * arguments.step_ns
+
+    # stimulus read back: LO through the calibration and the sweep, RF tone,
+    # their difference
+    lo_end = sweep_end if kind == "sample" else arguments.tone_at
+    lo_hz = check_source("LO", time, column(table, "vlosource"),
+                         (arguments.first_decision - 1.0) * nanosecond,
+                         lo_end * nanosecond, arguments.lo_emf)
+    tone_start = arguments.tone_at * nanosecond
+    tone_stop = tone_start + arguments.tone_periods / (arguments.if_hz)
+    if kind == "sample":
+        if time[-1] >= tone_start:
+            raise MeasureError("a sample run that goes on into the tone window")
+    else:
+        rf_hz = check_source("RF", time, column(table, "vrfsource"), tone_start, tone_stop,
+                             arguments.rf_emf)
+        if abs(abs(rf_hz - lo_hz) - arguments.if_hz) > 0.005 * arguments.if_hz:
+            raise MeasureError(f"RF {rf_hz:.6g} Hz and LO {lo_hz:.6g} Hz do not give the IF")
+
+    landed = landed_code(table, arguments.done_at, arguments.logic_threshold)
+
+    # code windows of whole LO periods, each with the code read on the pins:
+    # the landed code, then the forced sweep
+    length = lo_window(arguments.average_ns, lo_hz)
     windows = [(landed, arguments.landed_at * nanosecond)]
     for step, code in enumerate(codes):
         start = arguments.steps_at + step * arguments.step_ns + arguments.settle_ns
@@ -235,10 +258,6 @@ def mixer(arguments):
     residual = offsets[0][1]
     intercept, slope = line_fit(offsets[1:])
     best = best_code(intercept, slope)
-
-    amplitude = tone(time, differential, arguments.if_hz, tone_start, tone_stop)
-    reference = arguments.rf_emf / 2
-    supply = average(time, column(table, "isupply"), tone_start, tone_stop)
 
     ripple = peak_to_peak(time, column(table, "vcmp"),
                           (arguments.first_decision - 1.0) * nanosecond,
@@ -257,18 +276,25 @@ def mixer(arguments):
         final = values[nearest(time, reference_time)]
         settle = max(settle, last_outside(time, values, final, 0.01 * abs(final), ready, reference_time))
 
-    return [
-        ("gain_db", 20 * math.log10(amplitude / reference)),
+    figures = [
         ("offset_pre_mv", 1e3 * (intercept + slope * 31.5)),
         ("offset_post_mv", 1e3 * residual),
         ("code_error", abs(landed - best)),
         ("landed_code", landed),
         ("best_code", best),
         ("lsb_mv", -1e3 * slope),
-        ("supply_ma", 1e3 * supply),
         ("ripple_pp_mv", 1e3 * ripple),
         ("settle_ns", (settle - ready) / nanosecond),
         ("lo_ghz", lo_hz / 1e9),
+    ]
+    if kind == "sample":
+        return figures
+
+    amplitude = tone(time, differential, arguments.if_hz, tone_start, tone_stop)
+    reference = arguments.rf_emf / 2
+    supply = average(time, column(table, "isupply"), tone_start, tone_stop)
+    return [("gain_db", 20 * math.log10(amplitude / reference))] + figures + [
+        ("supply_ma", 1e3 * supply),
         ("rf_ghz", rf_hz / 1e9),
     ]
 
@@ -675,6 +701,7 @@ def main(argv=None):
     run.add_argument("--codes", required=True, help="forced codes in turn, as 9,22,32")
     run.add_argument("--logic-threshold", type=float, default=0.6)
     run.add_argument("--bias-nodes", default="vlo,vbrf,vx,vbt,vbp,vbdac")
+    run.add_argument("--kind", help="file in which the deck wrote nominal or sample")
 
     sweep = commands.add_parser("conversion")
     sweep.add_argument("data")

@@ -1,13 +1,14 @@
 * landing: calibration against an offset injected at X, stopped after DONE
 * ----------------------------------------------------------------------------
 * The mixer's start-up and calibration timeline without the code sweep and
-* the RF tone, with the LO started 12 ns before RST_N instead of 20 ns to
-* save CPU time. A bench current from X- to X+ stands for an offset of
-* inject_lsb trim steps at the IF output. A step moves about 1.25 uA of unit
-* current from one side to the other; the runs at 1.25 uA a step gave 0.95
-* to 0.98 of the meant offset over the corners, so 1.29 uA is used. The
-* offset at code 31.5 is read while RST_N holds the code at 32 with the
-* half-unit sink on, and the residual at the landed code after DONE.
+* the RF tone. The LO starts at 238 ns, 8 ns before RST_N as in the mixer
+* testbench, and 6 ns before the offset at code 31.5 is read. A bench
+* current from X- to X+ stands for an offset of inject_lsb trim steps at
+* the IF output. A step moves about 1.29 uA of unit current from one side
+* to the other; runs at the nominal unit current gave 0.95 to 0.98 of the
+* meant offset over the corners, so 1.33 uA is used. The offset at code
+* 31.5 is read while RST_N holds the code at 32 with the half-unit sink on,
+* and the residual at the landed code after DONE.
 * ----------------------------------------------------------------------------
 
 .param frf=6.0g flo=5.9g arf=0 alo=0.4472 t_rf=0 t_lo=238n c_couple=10p
@@ -19,9 +20,9 @@ VDDL  VDDL 0 pwl(0 0 20n {vdd_logic})
 IREF  VCC IREF pwl(0 0 20n 100u)
 
 * Calibration clock and reset, 50 ps edges through 50 ohm
-VCLK  CLKS 0 pulse(0 {vdd_logic} 1n 50p 50p 1.95n 4n)
+VCLK  CLKS 0 pulse(0 {vdd_logic} 229n 50p 50p 1.95n 4n)
 RCLK  CLKS CLK 50
-VRST  RSTS 0 pwl(0 0 250n 0 250.05n {vdd_logic})
+VRST  RSTS 0 pwl(0 0 246n 0 246.05n {vdd_logic})
 RRST  RSTS RST_N 50
 
 * Override pins low
@@ -44,7 +45,7 @@ CTR5  TRIM5 0 5f
 CDN   DONE  0 5f
 
 * Injected offset
-IINJ  xdut.xn xdut.xp {inject_lsb*1.29u}
+IINJ  xdut.xn xdut.xp {inject_lsb*1.33u}
 
 .include $ROOT/benches/board.spice
 .include $ROOT/cells/akamix.spice
@@ -58,7 +59,7 @@ set wr_vecnames
 save v(ifp) v(ifn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(done)
 + v(losp) v(losn) @iinj[current] v(xdut.xcmp.inpf) v(xdut.xcmp.innf) v(xdut.ready)
 + v(xdut.zero)
-tran 20p 280.5n 0 0.5n
+tran 20p 280n 0 0.5n
 
 let vif = v(ifp) - v(ifn)
 let vlosource = v(losp) - v(losn)

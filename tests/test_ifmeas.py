@@ -47,13 +47,13 @@ RF_EMF = 0.02828
 
 
 def mixer_table(path, landed, offset_of_code, amplitude, sign=1.0, pins=None,
-                lo_emf=LO_EMF, rf_hz=6.0e9, vlo_settles_at=40):
+                lo_emf=LO_EMF, rf_hz=6.0e9, vlo_settles_at=40, stop_ns=190):
     """Offsets follow offset_of_code; a 100 MHz tone of the given amplitude
     follows the code windows; vlo settles at vlo_settles_at. pins(code, ns)
     gives the code on the TRIM pins, by default the code that runs."""
     rows = []
     time = 0.0
-    while time <= 190 * NS:
+    while time <= stop_ns * NS:
         nanoseconds = time / NS
         code = landed
         for step, forced in enumerate(SWEEP):
@@ -206,6 +206,49 @@ class MixerTests(unittest.TestCase):
     def test_missing_column_fails(self):
         write_table(self.path, ["time", "vif"], [[i * NS, 0.0] for i in range(200)])
         status, _ = run(mixer_arguments(self.path))
+        self.assertNotEqual(status, 0)
+
+    def kind_file(self, text):
+        path = os.path.join(self.folder.name, "mixer_kind.txt")
+        with open(path, "w") as handle:
+            handle.write(text + "\n")
+        return path
+
+    def test_sample_run_stops_after_the_sweep(self):
+        # offset 11.9 mV at code 31.5, landed at 43, data up to the end of the sweep
+        mixer_table(self.path, 43, lambda code: 11.9e-3 - 1e-3 * (code - 31.5), 0.0425, stop_ns=161)
+        argv = mixer_arguments(self.path) + ["--kind", self.kind_file("sample")]
+        status, figures = run(argv)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["offset_pre_mv"], 11.9, delta=0.05)
+        self.assertAlmostEqual(figures["offset_post_mv"], 0.4, delta=0.05)
+        self.assertAlmostEqual(figures["lsb_mv"], 1.0, delta=0.01)
+        self.assertEqual(figures["code_error"], 0)
+        self.assertNotIn("gain_db", figures)
+        self.assertNotIn("supply_ma", figures)
+
+    def test_nominal_run_without_the_tone_fails(self):
+        mixer_table(self.path, 43, lambda code: 11.9e-3 - 1e-3 * (code - 31.5), 0.0425, stop_ns=161)
+        status, _ = run(mixer_arguments(self.path) + ["--kind", self.kind_file("nominal")])
+        self.assertNotEqual(status, 0)
+
+    def test_nominal_kind_gives_the_tone(self):
+        mixer_table(self.path, 43, lambda code: 11.9e-3 - 1e-3 * (code - 31.5), 0.0425)
+        status, figures = run(mixer_arguments(self.path) + ["--kind", self.kind_file("nominal")])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["gain_db"], 20 * math.log10(0.0425 / 0.01414), delta=0.05)
+
+    def test_sample_run_into_the_tone_fails(self):
+        mixer_table(self.path, 43, lambda code: 0.0, 0.04)
+        status, _ = run(mixer_arguments(self.path) + ["--kind", self.kind_file("sample")])
+        self.assertNotEqual(status, 0)
+
+    def test_missing_or_garbled_kind_fails(self):
+        mixer_table(self.path, 43, lambda code: 0.0, 0.04)
+        absent = os.path.join(self.folder.name, "absent.txt")
+        status, _ = run(mixer_arguments(self.path) + ["--kind", absent])
+        self.assertNotEqual(status, 0)
+        status, _ = run(mixer_arguments(self.path) + ["--kind", self.kind_file("samples")])
         self.assertNotEqual(status, 0)
 
 
