@@ -188,11 +188,13 @@ unit:
 
 CONFIGS := signoff/core.toml signoff/akamix.toml
 
-# At most four simulations at a time. With eight at once on an 8-core
-# machine (CI run on commit db50966) each ngspice run took 18 to 40 % more
-# CPU time than the same run alone, so the limit saves CPU time, not only
-# memory.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# At most six simulations at a time. On the 8-core machine a 262 ns mixer
+# run that took 36 s of CPU alone took 35 s each with four at once, 39 s
+# with five and 42 s with six, while one or two other simulations ran
+# beside them; with eight at once (CI run on commit db50966) runs took 18
+# to 40 % more. Six keeps the wall time near 30 minutes there, and a 2-core
+# machine runs two at a time at the CPU time of a run alone.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
 test: rtl sar-netlist-check unit layout
 	@echo "---- open items (signoff/pending) ----"

@@ -38,7 +38,7 @@ CCLK   clk 0 10f
 * trim, so the filter has the 2 ns reset phase to settle.
 VINP   inp_source 0 dc {vcm+center/2} ac 1
 + pulse({vcm+center/2-swing/4} {vcm+center/2+swing/4} 3n 50p 50p 3.95n 8n)
-VINN   inn_source 0 dc {vcm-center/2}
+VINN   inn_source 0 dc {vcm-center/2} ac 1 180
 + pulse({vcm-center/2+swing/4} {vcm-center/2-swing/4} 3n 50p 50p 3.95n 8n)
 RINP   inp_source inp 50
 RINN   inn_source inn 50
@@ -117,12 +117,12 @@ let high_side = v(vcc)[0]/2
 * must settle within the period, and ZERO must stay low through it on a
 * one. The logic takes a decision whenever it comes, so a late one is
 * judged by the decision rows, not counted as wrong. The strobes of the
-* previous decision end up to 0.3 ns after the rising edge, so both are
-* watched from 0.8 ns on, ahead of the earliest decision. The end of the
-* strobes is timed from the falling clock edge and the release of the
-* latch's reset from the rising one. The decision at 1 ns starts from the
-* operating point and the one at 5 ns from that, so the four from 9 ns on
-* are timed, two of each polarity.
+* previous decision end by the rising edge and the earliest decision
+* reaches half VDDL about 0.65 ns after it, so both are watched from
+* 0.8 ns on. The end of the strobes is timed from the falling clock edge
+* and the release of the latch's reset from the rising one. The decision
+* at 1 ns starts from the operating point and the one at 5 ns from that,
+* so the four from 9 ns on are timed, two of each polarity.
 let wrong = 0
 let misapplied = 0
 let slowest = 0
@@ -201,11 +201,10 @@ meas tran supply_average avg supply from=9n to=25n
 let current_ua = supply_average*1e6
 echo "current_ua = $&current_ua"
 
-* ---- Filter time constant and input capacitance
-* The trim moves at the falling clock edge and settles while the clock is
-* low, so the figure is taken from INP to the filtered node in reset. With
-* the clock high and the latch decided, the input gates are in full
-* inversion and add to the filter capacitor, which is logged for reference.
+* ---- Filter time constant, preamplifier gain and input capacitance
+* Driven differentially, as a trim step drives it. The preamplifier's gates
+* are the filter capacitor in both clock phases, which the run with the
+* clock high shows for reference.
 alterparam center = 2e-3
 alterparam swing = 0
 reset
@@ -214,6 +213,12 @@ let filter = abs(v(xdut.inpf)/v(inp))
 meas ac corner_reset when filter=0.70711 fall=1
 let filter_tau_ns = 1e9/(2*pi*corner_reset)
 echo "filter_tau_ns = $&filter_tau_ns"
+let preamp = abs((v(xdut.pap) - v(xdut.pam))/(v(xdut.inpf) - v(xdut.innf)))
+let preamp_gain = preamp[0]
+echo "preamp_gain = $&preamp_gain"
+meas ac preamp_corner when preamp=$&preamp_gain*0.70711 fall=1
+let preamp_tau_ns = 1e9/(2*pi*preamp_corner)
+echo "preamp_tau_ns = $&preamp_tau_ns"
 let input_ff = 1e15*abs(imag(i(vinp)[0]))/(2*pi*frequency[0])
 echo "input capacitance with the clock low: $&input_ff fF"
 

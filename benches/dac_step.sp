@@ -101,5 +101,26 @@ end
 let clocked_error_mv = 1e3 * max(abs(clocked_down - clocked_low), abs(clocked_up - clocked_high))
 echo "clocked_step_mv = $&clocked_step_mv"
 echo "clocked_error_mv = $&clocked_error_mv"
+
+* Preamplifier output
+* The latch sees the preamplifier's output, one pole later. Its error is
+* read when the latch's reset is released in this run, which at tt and
+* fast_hot comes before 13 and 33 ns, and is referred to the input by the
+* step's own gain. It is logged for reference.
+let amplified = v(xcmp.pap) - v(xcmp.pam)
+let release_level = v(vcc)[0]/2
+meas tran release_down when v(xcmp.clkh)=$&release_level rise=1 td=12.4n
+meas tran release_low when v(xcmp.clkh)=$&release_level rise=1 td=28.4n
+meas tran release_up when v(xcmp.clkh)=$&release_level rise=1 td=32.4n
+meas tran release_high when v(xcmp.clkh)=$&release_level rise=1 td=44.4n
+meas tran amplified_down find amplified at = $&release_down
+meas tran amplified_low find amplified at = $&release_low
+meas tran amplified_up find amplified at = $&release_up
+meas tran amplified_high find amplified at = $&release_high
+let step_gain = (amplified_low - amplified_high)/(clocked_low - clocked_high)
+let amplified_error = max(abs(amplified_down - amplified_low), abs(amplified_up - amplified_high))
+let preamp_error_mv = 1e3 * amplified_error/abs(step_gain)
+echo "step_gain = $&step_gain"
+echo "preamp_error_mv = $&preamp_error_mv"
 .endc
 .end

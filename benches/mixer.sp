@@ -3,16 +3,18 @@
 * Supplies ramp in 20 ns with the LO off, so the simulator takes coarse
 * steps through the quiet bias phase, which lasts 210 ns from 90 % supply so
 * that a bias slower than the 200 ns start-up limit shows. CLK starts at
-* 229 ns, after that phase, and the LO at 238 ns. RST_N rises at 246 ns,
+* 229 ns, after that phase, and the LO at 242 ns. RST_N rises at 246 ns,
 * while CLK is high, so the reset synchronizer releases the search at the
 * falling edge at 251 ns and the SAR decides at the six CLK rising edges
-* from 253 ns. DONE rises near 277.3 ns and the landed code is measured from
-* 278 ns. Three fixed codes are then forced for 3.5 ns each from 280 ns and
-* released, and the RF tone starts at 290.5 ns. A mismatch sample stops
-* after the code sweep.
+* from 253 ns. The LO thus runs 11 ns before the first decision, as it did
+* before the synchronizer moved RST_N 4 ns earlier, and is at full level
+* 2 ns before RST_N. DONE rises near 277.3 ns and the landed code is
+* measured from 278 ns. Three fixed codes are then forced for 3.5 ns each
+* from 280 ns and released, and the RF tone starts at 290.5 ns. A mismatch
+* sample stops after the code sweep.
 * ----------------------------------------------------------------------------
 
-.param frf=6.0g flo=5.9g arf=14.142m alo=0.4472 t_rf=290.5n t_lo=238n c_couple=10p
+.param frf=6.0g flo=5.9g arf=14.142m alo=0.4472 t_rf=290.5n t_lo=242n c_couple=10p
 .param t_iref=0
 
 * Supplies and reference

@@ -1,94 +1,109 @@
 * ----------------------------------------------------------------------------
 * comparator.spice
-* StrongARM calibration comparator, 1.2 V decision strobes
+* Preamplified StrongARM calibration comparator, 1.2 V decision strobes
 * ----------------------------------------------------------------------------
 
 .subckt comparator INP INN CLK READY ZERO VCC VDDL VSS
 
 * ---- Input filter ----------------------------------------------------------
 
-* The evaluation edge pulls some 0.2 mA of common-mode current through
-* each resistor while the latch decides, so a resistor mismatch turns into
-* offset. Drawn 6 um wide instead of 1 um, they cut that term about 2.5
-* times at fast_hot.
-*
-* With the clock low the input pair still adds about 140 fF a side, so the
-* capacitor is 0.24 pF and the time constant in reset stays at 0.28 ns,
-* which the trim step needs to settle within the reset phase.
-XRFP    INP   INPF  VSS  rppd         w=6u    l=16.8u             ; 0.74 kohm with the heads
-XRFN    INN   INNF  VSS  rppd         w=6u    l=16.8u             ; matches XRFP
-XCFP    INPF  VSS        cap_cmim     w=12.6u l=12.6u             ; 0.24 pF, 0.38 pF with the gates in reset
-XCFN    INNF  VSS        cap_cmim     w=12.6u l=12.6u             ; matches XCFP
+* The preamplifier's gates are the filter capacitor, about 1 pF a side in
+* both clock phases, so the time constant no longer changes when the latch
+* fires. The preamplifier adds a second pole of 0.12 to 0.15 ns. Their
+* mismatch no longer matters, since the preamplifier draws no pulse of
+* common-mode current through them.
+XRFP    INP   INPF  VSS  rppd         w=6u    l=5u                ; 0.23 kohm with the heads
+XRFN    INN   INNF  VSS  rppd         w=6u    l=5u                ; matches XRFP
+
+* ---- Preamplifier bias -----------------------------------------------------
+
+* The tail is mirrored from a current set by rppd across VCC - Vgs, so the
+* load drop I*R follows the loads' sheet resistance and stays at 0.63 to
+* 0.77 V over the corners. The tap a quarter down the reference resistor
+* biases the cascodes 0.55 to 0.6 V below VCC.
+XRREF1  VCC   VCAS  VSS  rppd         w=0.5u  l=48u               ; 25 kohm
+XRREF2  VCAS  VBN   VSS  rppd         w=0.5u  l=48u   b=2         ; 75 kohm in three runs, 22 uA at tt
+XMPD    VBN   VBN   VSS  VSS  sg13_hv_nmos w=2u    l=1u    ng=1
+XMPT    PTAIL VBN   VSS  VSS  sg13_hv_nmos w=32u   l=1u    ng=16   ; 16x, 0.36 mA at tt
+
+* ---- Preamplifier ----------------------------------------------------------
+
+* Gain 7.7 to 9.6 over the corners. The pair is sized for its own offset,
+* and divides the latch's by the gain, so the latch is sized for speed.
+* At 0.75 um its length mismatch counted as much as its Vt mismatch.
+* The cascodes keep the pair's drain and gate-drain capacitance off the
+* outputs and the latch's kickback off the filter.
+XMPP    PCM   INPF  PTAIL VSS sg13_hv_nmos w=240u  l=1u    ng=24   ; 240 um2, 0.45 mV Vt sigma
+XMPN    PCP   INNF  PTAIL VSS sg13_hv_nmos w=240u  l=1u    ng=24   ; matches XMPP
+XMCP    PAM   VCAS  PCM  VSS  sg13_hv_nmos w=20u   l=0.45u ng=2
+XMCN    PAP   VCAS  PCP  VSS  sg13_hv_nmos w=20u   l=0.45u ng=2
+XRLP    VCC   PAM   VSS  rppd         w=2u    l=30u               ; 4 kohm, 0.3% mismatch
+XRLN    VCC   PAP   VSS  rppd         w=2u    l=30u               ; matches XRLP
 
 * ---- Clock buffers ---------------------------------------------------------
 
 XCLKINV CLKB  CLK   VDDL VSS  sg13g2_inv_2                        ; light load on the logic clock
-XCLKBUF CLKL  CLKB  VDDL VSS  sg13g2_inv_4                        ; drives 22 um of hv gate
+XCLKBUF CLKL  CLKB  VDDL VSS  sg13g2_inv_4                        ; drives 44 um of hv gate
 
 * ---- Clock up-shifter ------------------------------------------------------
 
-XMSHN1  SHB   CLKL  VSS  VSS  sg13_hv_nmos w=8u    l=0.45u ng=2    ; 4x the pull-up at 1.14 V gate
-XMSHN2  SH    CLKB  VSS  VSS  sg13_hv_nmos w=6u    l=0.45u ng=2    ; reset edge, less critical
-XMSHP1  SHB   SH    VCC  VCC  sg13_hv_pmos w=0.7u  l=0.45u ng=1    ; weak so the 1.2 V side wins, wide enough for the reset edge
-XMSHP2  SH    SHB   VCC  VCC  sg13_hv_pmos w=0.7u  l=0.45u ng=1    ; matches XMSHP1
+* Each pull-down is about ten times its pull-up, so the 1.2 V side wins at
+* a 1.14 V gate. XMSHN2 sets the reset edge. At 6 um SH fell slowly against
+* the 1.4 um pull-up, the reset came 1.2 ns after CLK fell with ss MOS at
+* 85 C, and the latch repeated its last decision.
+XMSHN1  SHB   CLKL  VSS  VSS  sg13_hv_nmos w=16u   l=0.45u ng=2
+XMSHN2  SH    CLKB  VSS  VSS  sg13_hv_nmos w=12u   l=0.45u ng=2
+XMSHP1  SHB   SH    VCC  VCC  sg13_hv_pmos w=1.4u  l=0.45u ng=1
+XMSHP2  SH    SHB   VCC  VCC  sg13_hv_pmos w=1.4u  l=0.45u ng=1    ; matches XMSHP1
 
-* SHB rises through XMSHP1 alone, so its width sets the reset edge. At
-* 0.5 um the reset came 1.14 ns after CLK fell with ss MOS at 27 C, the
-* latch was still 0.15 V out of balance at the next evaluation, and it
-* repeated its last decision. 0.7 um brings the edge about 0.18 ns earlier
-* and cuts what the last decision leaves at the filter from 1.4 to 0.9 mV
-* at fast_hot; 1 um slows the evaluation edge and raises the offset sigma
-* at fast_hot to 1.8 mV.
-*
 * CLKH must rise as soon as SHB starts to fall, so its driver is skewed to
-* a high threshold. The reset edge comes 0.8 to 1.0 ns after CLK falls.
+* a high threshold. The reset edge comes 0.7 to 1.0 ns after CLK falls.
 XMCKN   CLKH  SHB   VSS  VSS  sg13_hv_nmos w=1.5u  l=0.45u ng=1    ; reset edge only, a quarter of XMCKP
 XMCKP   CLKH  SHB   VCC  VCC  sg13_hv_pmos w=6u    l=0.45u ng=2    ; drives 12 um of reset gate
 
 * ---- StrongARM latch -------------------------------------------------------
 
-* The tail follows the 1.2 V clock, so it turns on about 0.2 ns before the
-* resets release. The input channels form while XP and XN are still held,
-* which keeps those nodes close to VCC.
-*
-* The pair runs at a low overdrive, so it integrates a gain of about 8
-* before the latch NMOS turn on. The tail is sized for that gain at
-* fast_hot, where the overdrive is highest, and a 1.8 ns decision at
-* slow_cold.
-XMTAIL  TAIL  CLKL  VSS  VSS  sg13_hv_nmos w=14u   l=0.45u ng=2    ; sets the fast_hot overdrive
-XMINP   XP    INPF  TAIL VSS  sg13_hv_nmos w=80u   l=1.5u  ng=8    ; 120 um2, 0.64 mV Vt sigma
-XMINN   XN    INNF  TAIL VSS  sg13_hv_nmos w=80u   l=1.5u  ng=8    ; matches XMINP
+* The pair sees the preamplifier's outputs at 2.5 to 2.7 V, where it runs
+* at a high overdrive, so a current mismatch counts for more than a Vt
+* mismatch. At 0.45 um a 3 nm length mismatch of one device alone moved
+* the offset by 1.7 mV at fast_hot, and it still moves it by 0.47 mV.
+XMTAIL  TAIL  CLKL  VSS  VSS  sg13_hv_nmos w=28u   l=0.45u ng=2    ; sets the 1.5 ns strobe at ss and 85 C
+XMINP   XP    PAP   TAIL VSS  sg13_hv_nmos w=20u   l=0.8u  ng=4
+XMINN   XN    PAM   TAIL VSS  sg13_hv_nmos w=20u   l=0.8u  ng=4    ; matches XMINP
 
-XMLNP   OUTM  OUTP  XP   VSS  sg13_hv_nmos w=12u   l=0.6u  ng=2    ; 7.2 um2, 2.6 mV Vt sigma
-XMLNN   OUTP  OUTM  XN   VSS  sg13_hv_nmos w=12u   l=0.6u  ng=2    ; matches XMLNP
-XMLPP   OUTM  OUTP  VCC  VCC  sg13_hv_pmos w=6u    l=0.6u  ng=2    ; 3.6 um2, long against dL mismatch
-XMLPN   OUTP  OUTM  VCC  VCC  sg13_hv_pmos w=6u    l=0.6u  ng=2    ; matches XMLPP
+* Both outputs fall together before they split. The PMOS hold that common
+* level at 1.59 V or more (tt, ss and fast_hot), at least 0.2 V above the
+* threshold of the decision inverters, so that a decision close to
+* balance never raises both strobes. With 6 um by 0.6 um and the tail
+* above, the level fell to 1.36 V at tt and ZERO pulsed on searches.
+XMLNP   OUTM  OUTP  XP   VSS  sg13_hv_nmos w=8u    l=0.6u  ng=2
+XMLNN   OUTP  OUTM  XN   VSS  sg13_hv_nmos w=8u    l=0.6u  ng=2    ; matches XMLNP
+XMLPP   OUTM  OUTP  VCC  VCC  sg13_hv_pmos w=8u    l=0.45u ng=2
+XMLPN   OUTP  OUTM  VCC  VCC  sg13_hv_pmos w=8u    l=0.45u ng=2    ; matches XMLPP
 
 * ---- Reset and equalizer ---------------------------------------------------
 
-* The reset phase lasts 1.0 to 1.2 ns after the late reset edge. Both sides
-* must be back at VCC well before the next evaluation, or the last decision
-* is remembered. Wider reset devices inject more channel charge at release,
-* so they are no wider than that needs.
+* Both sides must be back at VCC well before the next evaluation, or the
+* last decision is remembered. Wider reset devices inject more channel
+* charge at release, so they are no wider than that needs.
 XMRSOP  OUTM  CLKH  VCC  VCC  sg13_hv_pmos w=2u    l=0.45u ng=1    ; charges OUTM within the reset phase
 XMRSON  OUTP  CLKH  VCC  VCC  sg13_hv_pmos w=2u    l=0.45u ng=1    ; matches XMRSOP
 XMRSXP  XP    CLKH  VCC  VCC  sg13_hv_pmos w=4u    l=0.45u ng=1    ; XP, TAIL and the pair channel
 XMRSXN  XN    CLKH  VCC  VCC  sg13_hv_pmos w=4u    l=0.45u ng=1    ; matches XMRSXP
 
 * XP and XN start the reset from the previous decision on different paths.
-* Shorting them while they recharge keeps the kickback into the filter
-* common mode, so the last decision moves the next threshold by less than
-* 0.2 mV. An odd finger count keeps its drain and source alike, because an
-* even one loads XP and XN unequally and gave several mV of offset.
-XMEQX   XP    SHB   XN   VSS  sg13_hv_nmos w=10u   l=0.45u ng=1    ; 4 um left 0.75 mV at fast_hot
+* Shorting them while they recharge keeps the kickback into the
+* preamplifier's outputs common mode. An odd finger count keeps its drain
+* and source alike, because an even one loads XP and XN unequally and gave
+* several mV of offset.
+XMEQX   XP    SHB   XN   VSS  sg13_hv_nmos w=10u   l=0.45u ng=1
 
-* ---- Output inverters ------------------------------------------------------
+* ---- Decision inverters ----------------------------------------------------
 
-* Both outputs fall together to about 1.7 V before they split. The
-* inverters switch below that dip, so only the losing side is passed on.
-XMDPN   DECP  OUTM  VSS  VSS  sg13_hv_nmos w=0.5u  l=0.45u ng=1    ; 1:4 puts the threshold near 1.5 V
-XMDPP   DECP  OUTM  VCC  VCC  sg13_hv_pmos w=2u    l=0.45u ng=1    ; fast rise into the pull-down gate
-XMDNN   DECN  OUTP  VSS  VSS  sg13_hv_nmos w=0.5u  l=0.45u ng=1    ; matches XMDPN
+* Threshold 1.30 to 1.45 V, so only the losing side is passed on
+XMDPN   DECP  OUTM  VSS  VSS  sg13_hv_nmos w=1.5u  l=0.45u ng=1
+XMDPP   DECP  OUTM  VCC  VCC  sg13_hv_pmos w=2u    l=0.45u ng=1
+XMDNN   DECN  OUTP  VSS  VSS  sg13_hv_nmos w=1.5u  l=0.45u ng=1    ; matches XMDPN
 XMDNP   DECN  OUTP  VCC  VCC  sg13_hv_pmos w=2u    l=0.45u ng=1    ; matches XMDPP
 
 * ---- Decision strobes ------------------------------------------------------

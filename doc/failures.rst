@@ -675,3 +675,76 @@ Capacitors of 0.2, 0.35 and 0.65 pF slowed the settling and gave 1.486,
 The headroom testbench with IREF at exactly 0 A stopped in its operating
 point at the cold_high crossing ('timestep too small'), in both IREF
 cases. An absent IREF is now 1 nA, as the start-up testbench takes it.
+
+49 Preamplifier ahead of the comparator
+=======================================
+
+With ss MOS at 85 C and 3.135 V the StrongARM's strobes reached half VDDL
+2.05 to 2.32 ns after its clock edge, and eight resizings of the latch
+alone traded speed against offset (notes 32, 38 and 41). With the
+comparator clocked, the 16-code step was still 1.15 mV off at the latch
+release at slow_cold (note 40), because the input pair, large and at a low
+overdrive for the offset, loaded the filter as it turned on. A cascoded hv
+NMOS preamplifier with rppd loads and a gain of 7.5 to 9.9 now comes first,
+and its gates are the filter capacitor, so the filter no longer changes
+when the latch fires and the latch is sized for speed. With ss MOS at 85 C
+the strobe now reaches half VDDL 1.33 to 1.37 ns after the clock edge over
+30 samples, the offset sigma is 0.88 to 1.45 mV over the corners, and the
+clocked step error is 0.07 to 0.09 mV at the filter node and 0.12 to
+0.18 mV at the latch input referred to the comparator input. The attempts
+on the strobe there, with no mismatch: a preamplifier with a 14 um latch
+tail gave 1.77 ns; a 28 um tail gave 1.34 ns with wrong decisions (note
+50); a faster up-shifter 1.32 ns; a wider latch PMOS with the 1.5 um
+decision NMOS 1.39 ns (note 52). The comparator current rose from 0.57 to
+0.89 mA at tt and from 0.75 to 1.06 mA at fast_hot.
+
+50 Late reset with the faster latch
+===================================
+
+With the preamplifier and a 28 um latch tail, 3 of the 5 decisions at
+0.5 mV from the offset came out wrong with ss MOS at 85 C. The latch's
+reset came 1.2 ns after CLK fell, because SH fell slowly through the 6 um
+XMSHN2 against the 1.4 um pull-up, and at the next clock edge the
+preamplifier's output still carried the reset kick, -0.86 mV where +2.1 mV
+was meant. XMSHN2 is now 12 um, and every decision is right.
+
+51 Length mismatch at the latch's high input common mode
+========================================================
+
+The offset sigma was 2.41 mV at fast_hot over 30 samples with the latch
+pair at 20 um by 0.45 um and a preamplifier gain of 5.4. Fed at 2.9 V from
+the preamplifier, the pair runs at a high overdrive, where a current
+mismatch outweighs Vt: a 3 nm longer XMINP alone moved the offset by
+1.68 mV at 0.45 um, and by 0.90 and 0.66 mV at 0.8 and 1.2 um. A sizing
+with a 0.6 um pair and a 160 um by 0.75 um preamplifier pair gave 2.01 mV
+at fast_hot, where one-sigma shifts moved the offset by 0.78 mV for XMINP's
+length, 0.70 mV for XMPP's Vt and 0.55 mV for XMPP's length. The latch
+pair is now 0.8 um long, the preamplifier pair 240 um by 1 um and the load
+drop 0.63 to 0.77 V, which gives 0.88 to 1.45 mV.
+
+52 Both strobes near balance
+============================
+
+With a 6 um by 0.6 um latch PMOS, a 12 um latch NMOS and 1 um decision
+NMOS, the latch outputs fell together to 1.36 V at tt and 1.38 V at
+fast_hot before they split, below the decision inverters' threshold of
+1.49 and 1.58 V, and ZERO pulsed to 0.13 to 0.85 V in the near-balance
+search trials of 20 of the 30 fast_hot samples. The latch PMOS is now 8 um
+by 0.45 um, the latch NMOS 8 um and the decision NMOS 1.5 um. The common
+level stays at 1.59 V or more, at least 0.2 V above the 1.30 to 1.45 V
+threshold, and no partial pulse remains in 121 runs. Sourcing the decision
+inverters' PMOS from the opposite output was tried and rejected, at
+1.61 ns instead of 1.37 ns with ss MOS at 85 C.
+
+53 DAC settling at the preamplifier's output
+============================================
+
+With a 0.74 kohm filter (0.29 ns) and a 0.23 ns preamplifier pole, the
+clocked step error was 0.18 mV at the filter node but 0.81 mV at the
+preamplifier's output referred to the input, at slow_cold, and the
+preamplifier compressed the 20 mV step to a gain of 5.1 instead of 7.9. A
+tail 1.5 times larger with 30 um loads brought that to 0.37 mV, and a
+shorter filter resistor to 0.13 mV. The final sizing reads 0.12 to
+0.18 mV (preamp_error_mv of the dac_step bench). A 0.27 mA preamplifier
+tail settled the latch's input only to 0.54 mV at slow_cold, so the
+preamplifier's current trades directly against this settling.

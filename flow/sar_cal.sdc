@@ -35,11 +35,11 @@ set_load 0.020 [get_ports done]
 # takes them at fast_hot.
 #
 #                                          slowest  slow_cold  fast_hot
-#   strobe at half VDDL, latest             1.50       -        1.27
-#   strobe at half VDDL, earliest           1.34       -        1.19
-#   strobe end after the falling edge       1.69      1.69      1.64   earliest
-#                                           1.81      1.81      1.71   latest
-#   latch reset released                    0.50       -        0.31   earliest
+#   strobe at half VDDL, latest             1.38       -        0.83
+#   strobe at half VDDL, earliest           1.32       -        0.80
+#   strobe end after the falling edge       1.70      1.46      1.04   earliest
+#                                           1.80      1.56      1.10   latest
+#   latch reset released                    0.59       -        0.32   earliest
 #
 # The path from clk to cmp_clk is held within a window at each corner, so
 # that the comparator's edge is bounded both ways. Without a corner, as in
@@ -49,11 +49,11 @@ if {[info exists ::env(SAR_CORNER)]} {
   set corner $::env(SAR_CORNER)
 }
 array set comparator {
-  slowest,late   1.50  slowest,early   1.34  slowest,end_early   1.69  slowest,end_late   1.81
-  slowest,release   0.50
-  slow_cold,end_early 1.69  slow_cold,end_late 1.81
-  fast_hot,late  1.27  fast_hot,early  1.19  fast_hot,end_early  1.64  fast_hot,end_late  1.71
-  fast_hot,release  0.31
+  slowest,late   1.38  slowest,early   1.32  slowest,end_early   1.70  slowest,end_late   1.80
+  slowest,release   0.59
+  slow_cold,end_early 1.46  slow_cold,end_late 1.56
+  fast_hot,late  0.83  fast_hot,early  0.80  fast_hot,end_early  1.04  fast_hot,end_late  1.10
+  fast_hot,release  0.32
 }
 array set logic {
   slow,gate_min 0.28  slow,gate_max 0.45  slow,gate_fall_min 0.25  slow,gates 0.5

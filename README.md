@@ -178,10 +178,11 @@ are recorded in doc/design_review.rst.
 | `make startup-slow` | the start-up bench with a 20 us supply ramp at every corner |
 | `make crossings` | each block's shortest bench at the corner crossings |
 | `make iref-late` | the mixer with IREF 300 ns late |
+| `make landing-cells` | the landing testbench with the SAR as the kit's transistor cells, at tt and at the comparator's slowest point (ss, 85 C, 3.135 V) |
 | `make sar` | the SAR's self-checking testbench around the model and its reset test, in Icarus |
 | `make flow` | the SAR logic through the OpenROAD flow on ihp-sg13g2, timed at the slow and fast Liberty corners with a 5% derate |
 | `make datasheet RUN_NAME=COMMIT` | the datasheet's data and curves from the sign-off run in build/signoff/akamix |
-| `make sar-netlist` | regenerates cells/sar_cal.spice from rtl/sar_cal.sv |
+| `make sar-netlist` | regenerates cells/sar_cal.spice, and tests/cases/sar_cal_skewed.spice for the reset release test, from rtl/sar_cal.sv |
 | `make line-caps` | extracts the drawn access lines' capacitance |
 | `make core-png` | redraws doc/core.png from the drawn core |
 

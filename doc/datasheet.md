@@ -146,8 +146,13 @@ The transistor point at 1 GHz IF is taken with RF at 6.9 GHz and LO at
 ## 5 Calibration
 
 The SAR runs from CLK and takes six decisions after RST_N rises, MSB first,
-with a half-unit sink on so that it rounds to the nearest code. The
-comparator fires at each rising edge of CLK. Its decision strobes move the
+with a half-unit sink on so that it rounds to the nearest code. RST_N
+resets the logic at once and may rise at any time against CLK. Its release
+passes two flops on the falling edge of CLK, and the second starts the
+search, so the first decision comes at the rising edge after the second
+falling edge that follows RST_N, and DONE rises at the eighth rising edge
+after the first of those falling edges. The comparator fires at each rising edge of CLK while the
+search runs. Its decision strobes move the
 trim code as soon as it decides, clearing the bit under decision on a zero
 and setting the next bit for its trial, so the DAC has the rest of the
 period to settle before the next decision. At the falling edge after the
@@ -161,7 +166,10 @@ case.
 
 RST_N may rise no earlier than 200 ns after both supplies reach 90% and IREF
 flows. A search that runs before IREF flows trims on the keep-alive bias and
-must be repeated.
+must be repeated. Before IREF flows the bias runs from a keep-alive
+reference 76 to 132 mV under the IREF level, and every npn13G2 stays under
+1.5 V with the LO and RF present (rows vce_lo_no_iref and
+vce_lo_late_iref).
 
 ## 6 Real-number model
 
