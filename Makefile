@@ -8,6 +8,12 @@ PYTHON  ?= python3
 BUILD   := build
 SHELL   := /bin/bash
 
+# Tool locations of the machine image, unless the environment gives them
+PDK_ROOT   ?= /opt/pdk
+FLOW_HOME  ?= /opt/orfs/flow
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT FLOW_HOME PYTHON_EXE
+
 .PHONY: all rtl sar flow datasheet sar-netlist sar-netlist-check layout line-caps mixer bench lo-band ripple-2g iref-late landing-cells crossings startup-slow core-png unit test clean
 
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
