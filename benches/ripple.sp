@@ -31,10 +31,12 @@ ROV5  OVR5 HIGH 1k
 .include $ROOT/cells/akamix.spice
 .include $ROOT/cells/sar_cal.spice
 
-* The operating point of fast_hot seed 5 failed through gmin and source
-* stepping. 1 Tohm from every node to ground (1 pA a volt) lets it
-* converge and changes no figure that the deck reads.
-.options method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e12
+* The operating point of one seed failed through gmin and source stepping,
+* fast_hot seed 5 with 1 Tohm from every node to ground and, since the
+* keep-alive reference of failure note 46, slow_cold seed 1. 10 Gohm (100 pA
+* a volt) lets both converge and moved the figure of slow_cold seed 2 by
+* 0.3 uV.
+.options method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e10
 .control
 set noaskquit
 set wr_singlescale
