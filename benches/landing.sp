@@ -4,9 +4,9 @@
 * the RF tone. The LO starts at 238 ns, 8 ns before RST_N as in the mixer
 * testbench, and 6 ns before the offset at code 31.5 is read. A bench
 * current from X- to X+ stands for an offset of inject_lsb trim steps at
-* the IF output. A step moves about 1.29 uA of unit current from one side
+* the IF output. A step moves about 1.33 uA of unit current from one side
 * to the other; runs at the nominal unit current gave 0.95 to 0.98 of the
-* meant offset over the corners, so 1.33 uA is used. The offset at code
+* meant offset over the corners, so 1.37 uA is used. The offset at code
 * 31.5 is read while RST_N holds the code at 32 with the half-unit sink on,
 * and the residual at the landed code after DONE.
 * ----------------------------------------------------------------------------
@@ -45,7 +45,7 @@ CTR5  TRIM5 0 5f
 CDN   DONE  0 5f
 
 * Injected offset
-IINJ  xdut.xn xdut.xp {inject_lsb*1.33u}
+IINJ  xdut.xn xdut.xp {inject_lsb*1.37u}
 
 .include $ROOT/benches/board.spice
 .include $ROOT/cells/akamix.spice

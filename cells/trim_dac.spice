@@ -28,23 +28,25 @@ Xsteerhalf  OUTN HALF tailhalf VSS sg13_hv_nmos w=1u l=0.45u ng=2 m=1    ; same 
 
 * ---- Unit current sources ----------------------------------------------------
 
-* The unit finger is w=1.03u l=2u. At 1.3 uA it runs 0.25 V above
+* The unit finger is w=1.06u l=2u. At 1.3 uA it runs 0.25 V above
 * threshold, which puts the knee near 0.25 V and gives about 4% sigma per
 * unit. Each bit is one device of 2^k unit fingers, so its mismatch scales
 * with its area and the finger geometry matches the unit.
 *
-* The fingers are 3% wider than the reference fingers in the bias. The
-* step at fast_hot was 1.003 mV with a 0.011 mV sigma over ten seeds, so
-* with equal fingers its 0.984 mV floor held with under two sigmas of room.
-* 3% lifts it to about 1.03 mV, three sigmas above the floor, and the
-* slow_cold step of about 1.24 mV still leaves the residual inside budget.
+* The fingers are 6% wider than the reference fingers in the bias, so that
+* the step keeps its 0.984 mV floor at fast_hot with three sigmas of its
+* spread over the seeds. With equal fingers the step there was 1.003 mV
+* with a 0.011 mV sigma over ten seeds. 3% wider gave 1.022 mV, but on the
+* draw of the CI run on commit 0965ba2 the sigma was 0.019 mV and the
+* lowest seed 1.005 mV, under two sigmas of room. The slow_cold step of
+* about 1.27 mV still leaves the residual inside its budget.
 
-Xsource0    tail0    VBDAC VSS VSS sg13_hv_nmos w=1.03u l=2u ng=1    ; 1 unit
-Xsource1    tail1    VBDAC VSS VSS sg13_hv_nmos w=2.06u l=2u ng=2    ; 2 units
-Xsource2    tail2    VBDAC VSS VSS sg13_hv_nmos w=4.12u l=2u ng=4    ; 4 units
-Xsource3    tail3    VBDAC VSS VSS sg13_hv_nmos w=8.24u l=2u ng=8    ; 8 units
-Xsource4    tail4    VBDAC VSS VSS sg13_hv_nmos w=16.48u l=2u ng=16   ; 16 units
-Xsource5    tail5    VBDAC VSS VSS sg13_hv_nmos w=32.96u l=2u ng=32   ; 32 units
-Xsourcehalf tailhalf VBDAC VSS VSS sg13_hv_nmos w=1.03u l=2u ng=1    ; half LSB, OUTN only
+Xsource0    tail0    VBDAC VSS VSS sg13_hv_nmos w=1.06u l=2u ng=1    ; 1 unit
+Xsource1    tail1    VBDAC VSS VSS sg13_hv_nmos w=2.12u l=2u ng=2    ; 2 units
+Xsource2    tail2    VBDAC VSS VSS sg13_hv_nmos w=4.24u l=2u ng=4    ; 4 units
+Xsource3    tail3    VBDAC VSS VSS sg13_hv_nmos w=8.48u l=2u ng=8    ; 8 units
+Xsource4    tail4    VBDAC VSS VSS sg13_hv_nmos w=16.96u l=2u ng=16   ; 16 units
+Xsource5    tail5    VBDAC VSS VSS sg13_hv_nmos w=33.92u l=2u ng=32   ; 32 units
+Xsourcehalf tailhalf VBDAC VSS VSS sg13_hv_nmos w=1.06u l=2u ng=1    ; half LSB, OUTN only
 
 .ends trim_dac
