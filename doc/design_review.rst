@@ -502,6 +502,11 @@ calibration): the search ran on the keep-alive bias with a trim step of
 8.42 dB, and landed on the best code of that bias. The README states the
 RST_N rule that follows.
 
+On commit 4ecfb6b, with the Delta-Vbe keep-alive reference of failure note
+46, the same target gave a trim step of 0.98 mV on the keep-alive bias
+against 1.13 mV once IREF flows, 20.6 mA of supply current, a gain of
+8.96 dB, and a landing on the best code of that bias.
+
 4.6 Model bench under the planted if_amp fault
 ----------------------------------------------
 
@@ -552,6 +557,91 @@ On commit 290ec8b, with the asynchronous decision path of section 5,
 ``make flow`` gives no routing violation, a setup slack of +0.041 ns and a
 hold slack of +0.035 ns, both on the window held for cmp_clk, and +0.09 ns
 on the trim pins at the slow Liberty corner.
+
+4.8 Crossings of the keep-alive bias and the preamplified comparator
+--------------------------------------------------------------------
+
+The headroom testbench, with IREF on time, absent (1 nA) and rising while
+the LO and RF run, ran once at the four crossings of section 4.4 on the bias
+of commit 80d3e7a (``signoff sim benches/crossings.toml headroom
+headroom_iref --samples 0``). Every npn13G2 stayed under 1.5 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - IREF on time (V)
+     - IREF absent (V)
+     - IREF rising (V)
+   * - cold_high
+     - 1.444
+     - 1.469
+     - 1.481
+   * - hot_low
+     - 1.255
+     - 1.309
+     - 1.309
+   * - slow_passives
+     - 1.318
+     - 1.345
+     - 1.357
+   * - fast_passives
+     - 1.362
+     - 1.399
+     - 1.398
+
+The comparator testbench at the same crossings, on the comparator of commit
+0965ba2 with no mismatch, decided every trial right, in 0.91, 1.00, 0.82
+and 1.15 ns at cold_high, hot_low, slow_passives and fast_passives, with
+its strobe at half VDDL 0.87, 0.95, 0.78 and 1.09 ns after the clock edge
+and a current of 885 to 915 uA.
+
+4.9 Landing with the SAR as transistor cells
+--------------------------------------------
+
+``make landing-cells`` on commit 4ecfb6b ran the landing testbench with the
+SAR as the kit's standard cells at transistor level (the generated
+sar_cal_cells.spice) in place of the gate models, with the four injected
+offsets at tt and at the comparator's slowest point (ss MOS, 85 C,
+3.135 V). Each run took about 440 s, against about 80 s with the gate
+models. The table gives the code error of each landing beside the gate
+models' runs of the same cells in the CI run on commit 0965ba2 (rows
+landing_offsets and landing_slow_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Injected offset (steps)
+     - tt, transistor cells
+     - tt, gate models
+     - slowest point, transistor cells
+     - slowest point, gate models
+   * - +15.6
+     - 0
+     - 0
+     - 1
+     - 0
+   * - -16.4
+     - 0
+     - 0
+     - 0
+     - 0
+   * - +7.6
+     - 0
+     - 0
+     - 0
+     - 0
+   * - -24.4
+     - 0
+     - 0
+     - 0
+     - 0
+
+The one landing that differs lies 0.03 of a step from a code transition at
+the slowest point (16.03 steps measured), so its decision turns on about
+35 uV at the comparator input; both landings leave less than half a step
+(+0.62 and -0.55 mV) and meet the one-code row. The gate models' delays
+thus do not flatter the logic by more than such a tie.
 
 5 Review of the asynchronous decision path
 ==========================================
@@ -625,3 +715,167 @@ landing testbench at that point (``signoff sim signoff/akamix.toml landing
 --corner slow_cold --at temp=85``, commit a0bf1c8) landed all four
 injected offsets on their best code.
 
+
+6 Review of the third landing
+=============================
+
+The landing at commit 9d034a9 was read and rerun on a clean clone, and the
+review worked the cases below through it with its own short runs. The
+table gives the fix of each finding and its figures, which come from the
+CI run of ``.ci/run`` on commit 0965ba2 in a fresh clone with an empty HOME
+(``ci``) unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - T1
+     - With IREF absent and the LO and RF present, the keep-alive bias held
+       VBRF 0.08 to 0.4 V under its IREF level while VLO stayed, and the
+       Gm Vce reached 1.505 to 1.512 V at the corners and 1.573 V at
+       cold_high.
+     - serious
+     - The keep-alive stack runs on a Delta-Vbe current into rhigh, 76 to
+       132 mV under the IREF level at every corner and crossing, and the
+       IREF part of the VBRF sink lowers VLO while IREF is absent (failure
+       note 46). A level within 50 mV, as first proposed, shifted the IREF
+       branch currents by 1.0 %, because each keep-alive device shares its
+       emitter with an IREF one.
+     - own rows vce_lo_no_iref (IREF 1 nA) and vce_lo_late_iref (IREF
+       rising over 10 ns, 5 ns after the LO starts on the keep-alive
+       bias), LO 0 dBm and RF -8 dBm, in ``ci``: 1.353 and 1.362 V at tt,
+       1.471 and 1.490 V at slow_cold, 1.478 and 1.478 V at fast_hot. At
+       the crossings (section 4.8) 1.469 V at worst with IREF absent, at
+       cold_high.
+   * - T2
+     - RST_N reached every flop's reset through one inverter; with 50 ps
+       of reset skew a release near the falling edge that arms the search
+       left run and idle set, and DONE rose on code 32.
+     - serious
+     - RST_N clears two synchronizer flops on CLK's falling edge at once,
+       and the second releases every other flop and starts the search, so
+       run and idle come from one flop (failure note 42). DONE rises one
+       CLK period later, so RST_N moves 4 ns earlier in the mixer and
+       landing testbenches. The constraints false-path RST_N and time the
+       synchronized release as recovery and removal.
+     - own row sar_release on the gate netlist, 41 releases in 5 ps steps
+       across a falling edge, eleven copies with flop resets up to 50 ps
+       apart: 0 wrong landings in ``ci`` (30 of 451 on the RTL of
+       9d034a9); sar_bench, sar_reset, sar_gates and the flow's rows met.
+   * - T3
+     - signoff/core.toml judged lo_quad and if_amp only by area, so the
+       one-sided LO coupling of failure note 25 would pass.
+     - moderate
+     - Rows on the extracted blocks: the quad's differential collector
+       current at twice a 2.000 GHz LO with no mismatch and no RF, and the
+       output stage's transimpedance at 100 MHz and its flatness to 1 GHz
+       into the IF lines and load. A planted layout fault gives the upper
+       quad row the lower row's bus order, as before note 25.
+     - lo_quad_ripple: 2.17 to 2.40 uA against 6 uA, 34.4 uA under the
+       fault at tt, which the fault run of ``ci`` catches;
+       if_amp_transimpedance 374.7 to 466.6 ohm against 300 ohm;
+       if_amp_flatness -0.05 to -0.17 dB.
+   * - T4
+     - The constraints took the comparator's strobe at slow_cold, while
+       with ss MOS at 85 C and 3.135 V it came 2.05 to 2.32 ns after the
+       clock edge.
+     - moderate
+     - The slow Liberty corner takes the comparator's figures at that
+       point and keeps the slow_cold strobe end as a second hold case. The
+       comparator now decides within 1.37 ns there (P1).
+     - ``make flow`` on 0965ba2 with those figures: no routing violation,
+       setup +0.107 ns, hold +0.022 ns; sar_setup_slack and
+       sar_hold_slack met in ``ci``.
+   * - T5
+     - The gate netlist used typical delays at every corner.
+     - moderate
+     - Each cell takes the delay of the kit's Liberty at its load, at the
+       Liberty corner that the logic supply selects: slow at 1.14 V
+       (slow_cold and the slowest point), typical at 1.2 V, fast at 1.26 V
+       (failure note 45).
+     - landing_slow_hot (ss, 85 C, 3.135 V, slow delays, four injected
+       offsets): 0 codes in ``ci``; landing_offsets 0 to 1 code. The same
+       landings with the SAR as the kit's transistor cells are in section
+       4.9.
+   * - T6
+     - CI took 44 min and 163 core-minutes on 8 cores, over the 30 minutes
+       that the specification aims at.
+     - moderate
+     - A mismatch sample of the mixer stops after the code sweep (it has
+       no use for the RF tone), code windows of ten LO periods and 3.5 ns
+       steps, CLK from 229 ns, and six simulations at a time.
+     - ``ci``: 24 min 50 s and 128.6 core-minutes (user 7649 s, system
+       65 s), with the benches added here.
+   * - T7
+     - ``make mixer`` and ``make bench`` stopped in a fresh clone because
+       they did not draw the core first.
+     - moderate
+     - Every target that simulates the drawn core depends on the layout,
+       and the Makefile takes the machine image's tool locations unless
+       the environment gives them.
+     - ``make mixer`` in a fresh clone of eb661d1 under ``env -i`` with an
+       empty HOME: 116 s, 9.17 dB, landed on the best code.
+
+The trim step was also held to its 0.984 mV floor at every mismatch seed
+with room for three sigmas of its spread: trim_lsb is now judged over the
+ten seeds at every corner. The DAC's unit fingers were first made 3 %
+wider than the reference fingers, which gave 1.005 to 1.068 mV at fast_hot
+in ``ci`` with a sigma of 0.019 mV over the seeds, less than three sigmas
+above the floor. At 6 % wider (commit 1ea1e07, ``signoff sim
+signoff/akamix.toml mixer --corner fast_hot``) the step reads 1.029 to
+1.093 mV over the ten seeds, a mean of about 1.05 mV less three sigmas of
+0.019 mV giving 0.99 mV, and 1.048 mV without mismatch. The same run
+landed every seed within 2.9 mV, and the landing testbench at fast_hot
+landed its four injected offsets on their best codes.
+
+The mixer's ripple log at the comparator's filter node, one nanosecond
+before the first decision at a 5.9 GHz LO, reads 0.18 to 11.3 mV peak to
+peak over the seeds in ``ci``, where the first landing read 0.21 to
+1.17 mV with the comparator's earlier filter. The decisions see it after
+the preamplifier's own pole and at an LO phase that moves from decision to
+decision, and the offset after calibration holds within -1.93 to
++2.36 mV over the seeds in ``ci``. No row judges it; the 2.000 GHz case,
+where every decision samples one phase, is the row ripple_2g.
+
+7 Review of the plan's new sections
+===================================
+
+A review of the plan's sections on the calibration timing, a second IF
+bandwidth setting, the substrate networks and the drawn macro added the
+findings below. P3 to P5 concern the second IF bandwidth setting and the
+substrate networks, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - P1
+     - At the comparator's slowest point the strobe took 2.05 to 2.32 ns,
+       which left about -0.4 ns of setup slack and 1.6 ns of settling, and
+       eight resizings of the StrongARM alone traded speed against
+       offset.
+     - serious
+     - A cascoded hv preamplifier with rppd loads and a gain of 7.5 to 9.9
+       ahead of a StrongARM sized for speed; its gates are the filter
+       capacitor, so the filter no longer changes when the latch fires
+       (failure notes 49 to 53).
+     - comparator_slow_hot: 1.334 to 1.372 ns over 30 samples against
+       1.5 ns; cmp_offset 0.88 to 1.45 mV sigma; cmp_decision at most
+       1.21 ns; cmp_decision_warm 1.31 ns; dac_settle_clocked 0.070 to
+       0.091 mV against 0.25 mV, all in ``ci``.
+   * - P2
+     - The new work would take CI to 182 to 191 core-minutes.
+     - serious
+     - The savings of T6; the new benches are costed in the README's
+       per-bench table.
+     - ``ci``: 128.6 core-minutes.

@@ -748,3 +748,17 @@ shorter filter resistor to 0.13 mV. The final sizing reads 0.12 to
 0.18 mV (preamp_error_mv of the dac_step bench). A 0.27 mA preamplifier
 tail settled the latch's input only to 0.54 mV at slow_cold, so the
 preamplifier's current trades directly against this settling.
+
+54 Ripple operating point with the keep-alive reference
+=======================================================
+
+In the CI run on commit 0965ba2 one of the 30 ripple runs, slow_cold seed
+1, stopped in its operating point ('timestep too small' in a Gm HBT after
+gmin and source stepping failed), so ripple_2g had no value there. The
+deck starts from a DC operating point with both the keep-alive reference
+of note 46 and IREF present. The 1 Tohm node shunt that had mended
+fast_hot seed 5 was not enough for this seed, 10 Gohm was (100 pA a volt),
+and so was the sparse solver in place of KLU. The deck now uses 10 Gohm,
+which moved the figure of slow_cold seed 2 by 0.3 uV, and all 30 runs give
+a figure (2.54 to 13.68 mV, ``signoff sim signoff/akamix.toml ripple`` on
+commit 4ecfb6b).
