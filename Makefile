@@ -75,8 +75,14 @@ sar-netlist-check: $(BUILD)/flow/sar_cal.spice $(BUILD)/flow/sar_cal_skewed.spic
 # ----------------------------------------------------------------------------
 # Drawn core, from the kit's PCells
 # ----------------------------------------------------------------------------
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder and deletes them again, so two builds at once (the
+# planted layout faults, say) each get a folder of their own.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core.py $(BUILD)/gds
+	@tmp=$$(mktemp -d) && \
+	echo "KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core.py $(BUILD)/gds" && \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$tmp $(PYTHON_EXE) layout/core.py $(BUILD)/gds; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 # Picture of the drawn cells for the datasheet, committed
 core-png: layout

@@ -776,9 +776,10 @@ CI run of ``.ci/run`` on commit 0965ba2 in a fresh clone with an empty HOME
        output stage's transimpedance at 100 MHz and its flatness to 1 GHz
        into the IF lines and load. A planted layout fault gives the upper
        quad row the lower row's bus order, as before note 25.
-     - lo_quad_ripple: 2.17 to 2.40 uA against 6 uA, 34.4 uA under the
-       fault at tt, which the fault run of ``ci`` catches;
-       if_amp_transimpedance 374.7 to 466.6 ohm against 300 ohm;
+     - lo_quad_ripple in ``ci``: 2.17 to 2.40 uA against 6 uA, and
+       34.4 uA at tt with the fault applied to a copy (``signoff sim
+       signoff/core.toml lo_quad_block``); the fault run of ``ci`` catches
+       it. if_amp_transimpedance 374.6 to 466.6 ohm against 300 ohm;
        if_amp_flatness -0.05 to -0.17 dB.
    * - T4
      - The constraints took the comparator's strobe at slow_cold, while

@@ -285,6 +285,15 @@ chops at the LO rate, and the comparator filter cannot take more of it
 without breaking the settling of the search. The row stays unmet and
 listed, with the worst figure of the CI run given in the README.
 
+With the preamplified comparator of note 49 the filter is 0.23 kohm into
+the preamplifier's gates, 0.21 to 0.24 ns, and the filter node reads 2.54
+to 13.68 mV over the 30 runs of the ripple testbench (commit 4ecfb6b, on a
+mismatch draw that the added devices changed). The clocked step error is
+now 0.09 mV at worst against 0.25 mV, but a single pole that still
+settles a 16-code step to 0.25 mV in 2 ns has a time constant of at most
+0.48 ns, which attenuates 2 GHz only about twice more than the present
+filter, so the margin cannot buy the row either.
+
 27 Extracted core slows the mixer run
 =====================================
 
@@ -762,3 +771,16 @@ and so was the sparse solver in place of KLU. The deck now uses 10 Gohm,
 which moved the figure of slow_cold seed 2 by 0.3 uV, and all 30 runs give
 a figure (2.54 to 13.68 mV, ``signoff sim signoff/akamix.toml ripple`` on
 commit 4ecfb6b).
+
+55 Two layout builds at once
+============================
+
+In the CI run on commit 3dfec26 the planted layout fault of the quad was
+reported as not caught, because its build failed: the kit's PCell library
+writes each preprocessed PCell module under a fixed name in the temporary
+folder and deletes it after loading, and signoff built the two layout
+faults of signoff/core.toml at the same time, so one build deleted the
+other's ptap1 module ('No such file or directory: /tmp/ptap1_code_pre.py').
+The run on 0965ba2 had passed by the order of the two builds. ``make
+layout`` now gives each build a temporary folder of its own, and three
+builds at once in separate copies all finish.
