@@ -811,7 +811,8 @@ CI run of ``.ci/run`` on commit 0965ba2 in a fresh clone with an empty HOME
        no use for the RF tone), code windows of ten LO periods and 3.5 ns
        steps, CLK from 229 ns, and six simulations at a time.
      - ``ci``: 24 min 50 s and 128.6 core-minutes (user 7649 s, system
-       65 s), with the benches added here.
+       65 s), with the benches added here; the CI run on commit 1702082:
+       23 min 54 s and 123.5 core-minutes (user 7352 s, system 57 s).
    * - T7
      - ``make mixer`` and ``make bench`` stopped in a fresh clone because
        they did not draw the core first.
@@ -879,4 +880,4 @@ substrate networks, which are not built yet.
      - serious
      - The savings of T6; the new benches are costed in the README's
        per-bench table.
-     - ``ci``: 128.6 core-minutes.
+     - ``ci``: 128.6 core-minutes; 123.5 on commit 1702082.

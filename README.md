@@ -28,97 +28,112 @@ and taken through the stock OpenROAD flow on ihp-sg13g2. The datasheet is
                                                          |
          if_amp (pair, followers, RF, RB, hv PMOS bleed) +==[line]==> IFP/IFN
                                                          |
- comparator (StrongARM, RC filter) =READY, ZERO=> sar_cal (gates) => logic_if => trim_dac
+ comparator (RC filter, preamp, StrongARM) =READY, ZERO=> sar_cal (gates) => logic_if => trim_dac
 
- bias: npn mirror from IREF with a keep-alive reference, Vbe replica for VLO,
+ bias: npn mirror from IREF with a Delta-Vbe keep-alive reference, Vbe replica for VLO,
        VBRF, VBP, VBT, VBDAC; quad_clamp holds X near VLO during the ramp
 ```
 
 ## 2 Results
 
 The short table below gives the specification's rows, and the own rows
-that are not met, from the CI run of `.ci/run` on commit ef08fd6 in a fresh clone with an empty HOME
-(`make test`, which runs `signoff run` on signoff/core.toml and
-signoff/akamix.toml). rf_gm, lo_quad and if_amp are simulated from their
-extracted layout and the other blocks from their schematics, which is why
-signoff writes 'met on the schematic'. The corners are tt (3.3 V, 27 C),
-slow_cold (ss, 3.135 V, -40 C) and fast_hot (ff, 3.465 V, 85 C), and the
-offset rows cover ten fixed mismatch seeds a corner. Every row at every
-corner, the model's terms and the curves are in the datasheet,
-[doc/datasheet.md](doc/datasheet.md).
+that are not met, from the CI run of `.ci/run` on commit 1702082 in a fresh
+clone with an empty HOME (`make test`, which runs `signoff run` on
+signoff/core.toml and signoff/akamix.toml). rf_gm, lo_quad and if_amp are
+simulated from their extracted layout and the other blocks from their
+schematics, which is why signoff writes 'met on the schematic'. The corners
+are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C) and fast_hot (ff,
+3.465 V, 85 C), and the offset rows cover ten fixed mismatch seeds a
+corner. Every row at every corner, the model's terms and the curves are in
+the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 | Row | Limit | Worst, corner | Status |
 |---|---|---|---|
-| Conversion gain at 6 GHz RF, 100 MHz IF, 0 dBm LO, extracted core | at least 6 dB | 8.39 dB, fast_hot | met |
-| Whole macro converts a 6 GHz tone after start-up calibration | at least 6 dB | 8.35 dB, fast_hot | met |
-| Gain at 10 GHz less gain at 2 GHz | within 2.5 dB | -0.61 dB, fast_hot | met |
+| Conversion gain at 6 GHz RF, 100 MHz IF, 0 dBm LO, extracted core | at least 6 dB | 8.38 dB, fast_hot | met |
+| Whole macro converts a 6 GHz tone after start-up calibration | at least 6 dB | 8.36 dB, fast_hot | met |
+| Gain at 10 GHz less gain at 2 GHz | within 2.5 dB | -0.60 dB, fast_hot | met |
 | RF port S11, 2 to 10 GHz | at most -10 dB | -18.1 dB, fast_hot | met |
-| IF offset after calibration, every corner and seed | within 8 mV | +2.54 mV, fast_hot seed 7 | met |
-| IF offset before trim, within the trim range | within 31 mV | -15.5 mV, fast_hot seed 5 | met |
+| IF offset after calibration, every corner and seed | within 8 mV | +2.90 mV, fast_hot seed 1 | met |
+| IF offset before trim, within the trim range | within 31 mV | -22.4 mV, slow_cold seed 10 | met |
 | Calibrated code against the best code, six decisions at 250 MHz | at most 1 code | 0 codes | met |
-| Supply current from both supplies, tt | at most 28 mA | 22.4 mA | met |
-| Highest npn13G2 collector-emitter voltage | at most 1.5 V | 1.45 V, slow_cold | met |
+| Supply current from both supplies, tt | at most 28 mA | 23.1 mA | met |
+| Highest npn13G2 collector-emitter voltage | at most 1.5 V | 1.446 V, slow_cold | met |
 | Model gain less transistor gain at 6 GHz | within 0.5 dB | +0.014 dB, slow_cold | met |
 | SAR self-checking testbench failures, unknown outputs after reset | 0 | 0, 0 | met |
-| SAR routing violations, hold slack | 0, at least 0 ns | 0, +0.035 ns (slow Liberty) | met |
-| SAR setup slack, slow and fast Liberty, 5% derate | at least 0 ns | +0.041 ns (slow Liberty) | met |
-| Half the 2.000 GHz LO ripple at the comparator input (own row) | at most 1.2 mV | 9.86 mV, fast_hot seed 5 | not met, in signoff/pending |
-| Comparator input error at the decision after a 16-code step, comparator clocked (own row) | at most 0.25 mV | 1.15 mV, slow_cold | not met, in signoff/pending |
-| Comparator decision with ss MOS at 27 C and 3.135 V (own row) | at most 2 ns | 2.08 ns | not met, in signoff/pending |
+| SAR routing violations, hold slack | 0, at least 0 ns | 0, +0.022 ns (slow Liberty) | met |
+| SAR setup slack, slow and fast Liberty, 5% derate | at least 0 ns | +0.107 ns (fast Liberty) | met |
+| Half the 2.000 GHz LO ripple at the comparator input (own row) | at most 1.2 mV | 13.69 mV, fast_hot seed 5 | not met, in signoff/pending |
 | Noise figure, double sideband, 6 GHz, estimate from .noise (stretch) | at most 12 dB | 15.1 dB, fast_hot | not met, gates nothing |
-| Input 1 dB compression point, tt (stretch) | at least -8 dBm | -3.33 dBm | met |
+| Input 1 dB compression point, tt (stretch) | at least -8 dBm | -3.30 dBm | met |
 
 The run ended in `SIGNOFF PASS core` and `SIGNOFF OPEN akamix (not
-signed off)`: 30 of the 33 rows of signoff/akamix.toml were met, and the
-three that were not, ripple_2g, dac_settle_clocked and cmp_decision_warm,
-stand in signoff/pending (failure notes 26, 40 and 41). The SAR's setup
-slack is met since the comparator's decision strobes move the trim code
-without waiting for a clock edge (failure note 32, design review section
-5). signoff/pending also lists the comparator with ss MOS at 85 C and
-3.135 V, where its strobes settle 2.39 ns after its clock edge; that point
-lies outside the specification's corners and crossings, and the landing
-testbench there lands every injected offset on its best code.
+signed off)`: 37 of the 38 rows of signoff/akamix.toml were met, and
+the one that was not, ripple_2g, stands in signoff/pending with its four
+recorded attempts (failure note 26). The comparator now has a preamplifier
+ahead of its latch (failure note 49). It decides within 1.5 ns of its
+clock edge with ss MOS at 85 C and 3.135 V, the slowest point of the SAR's
+period, with an offset sigma of at most 2 mV at every corner, and the DAC
+step it samples settles to 0.25 mV with the comparator clocked, so the
+rows comparator_slow_hot, cmp_decision_warm and dac_settle_clocked are met.
+RST_N is released through two flops on CLK, and a gate-level testbench
+that releases it across a clock edge with skewed flop resets lands every
+search (sar_release). With IREF absent or late and the LO and RF present,
+every npn13G2 stays under 1.5 V (vce_lo_no_iref, vce_lo_late_iref).
 
 The drawn core passes the kit's KLayout DRC deck and LVS (Magic and netgen)
-in signoff/core.toml. The five planted faults are caught: a wrong-bus strap
-in the drawn if_amp by LVS, a start-up follower removed from the bias by
-vce_ramp, the if_amp RF and RB at half length by conv_gain (with the model
-bench under it following the transistors, design review section 4.6), a
-SAR that stops a decision early by its self-checking testbench, and a
-model pole taken at the wrong frequency by model_gain.
+in signoff/core.toml, where lo_quad and if_amp are also judged by their
+function on the extracted netlist: the quad's LO feedthrough with a
+2.000 GHz LO, and the output stage's transimpedance and its flatness to
+1 GHz. The six planted faults are caught: a wrong-bus strap in the drawn
+if_amp by LVS, the quad's upper row drawn with the lower row's bus order by
+lo_quad_ripple, a start-up follower removed from the bias by vce_ramp, the
+if_amp RF and RB at half length by conv_gain (with the model bench under it
+following the transistors, design review section 4.6), a SAR that stops a
+decision early by its self-checking testbench, and a model pole taken at
+the wrong frequency by model_gain.
 
-That CI run took 163.3 core-minutes of CPU (user 162 min 7 s, system
-74 s) and 44 min 7 s on 8 cores, read by `/usr/bin/time -v` around
-`.ci/run`. That is under the 180 core-minutes that a 2-core machine can
-finish within CI's 120 minutes. The run before it, on commit 3c682d3, took
-140.0 core-minutes and 37 min 51 s with the same benches (its sign-off stopped on cmp_decision_warm), so the figure
-moves by some 15% from run to run on this machine. The run on commit a681a3c,
-which only reworked two testbenches' measurements, took 166.4 core-minutes
-(user 165 min 10 s, system 74 s) and 44 min 42 s, with the same verdicts.
+That CI run took 123.5 core-minutes of CPU (user 122 min 32 s, system 57 s) and
+23 min 54 s on 8 cores, read by `/usr/bin/time -v` around `.ci/run`, with six
+simulations at a time. The CI run on commit ef08fd6, before the savings of
+design review section 6 (T6), took 163.3 core-minutes and 44 min 7 s with
+four at a time, and runs of the same commit have moved by some 15% on this
+machine. A 2-core machine runs two simulations at a time, each at about the
+CPU time of a run alone, which is less than with six at once (the Makefile
+gives the figures), so it finishes well within CI's 120 minutes.
 
 The table below gives each bench's time in that run, summed over its runs,
 each run's wall time read from the times of its run folder's files. Each
-run is one single-threaded simulation or tool, four at a time on 8 cores,
-so its wall time is close to its CPU time and a little above it.
+run is one single-threaded simulation or tool, so its wall time is close to
+its CPU time and a little above it. The last column marks the benches
+added by the work of design review section 6.
 
-| Bench | Runs | Summed run time (min) | Longest run (s) |
-|---|---|---|---|
-| mixer | 33 | 81.6 | 186 |
-| landing | 12 | 23.3 | 131 |
-| comparator | 90 | 14.9 | 15 |
-| ripple | 30 | 8.6 | 22 |
-| conversion | 3 | 5.2 | 120 |
-| dac_step | 3 | 3.7 | 78 |
-| compression | 1 | 3.4 | 201 |
-| model | 3 | 3.2 | 72 |
-| startup_vce | 3 | 2.9 | 61 |
-| headroom | 3 | 1.6 | 36 |
-| flow | 1 | 1.2 | 75 |
-| noise | 3 | 0.5 | 15 |
-| comparator_warm | 1 | 0.1 | 8 |
-| stability, s11 | 6 | 0.2 | 3 |
-| sar, sar_gates | 2 | below 0.1 | 1 |
-| all benches | 194 | 150.4 | |
+| Bench | Runs | Time a run (s) | Summed run time (min) | Longest run (s) | New |
+|---|---|---|---|---|---|
+| mixer | 33 | 94 | 51.5 | 137 |  |
+| landing | 12 | 83 | 16.5 | 93 |  |
+| comparator | 90 | 7 | 10.8 | 8 |  |
+| ripple | 30 | 12 | 6.2 | 17 |  |
+| landing_hot | 4 | 75 | 5.0 | 77 | new |
+| conversion | 3 | 94 | 4.7 | 107 |  |
+| comparator_hot | 30 | 8 | 3.8 | 9 | new |
+| headroom_iref | 6 | 27 | 2.7 | 34 | new |
+| model | 3 | 52 | 2.6 | 59 |  |
+| compression | 1 | 148 | 2.5 | 148 |  |
+| dac_step | 3 | 44 | 2.2 | 47 |  |
+| startup_vce | 3 | 38 | 1.9 | 39 |  |
+| headroom | 3 | 27 | 1.3 | 28 |  |
+| flow | 1 | 52 | 0.9 | 52 |  |
+| noise | 3 | 11 | 0.5 | 15 |  |
+| sar_release | 1 | 14 | 0.2 | 14 | new |
+| lo_quad_block (core) | 3 | 4 | 0.2 | 4 | new |
+| if_amp_block (core) | 3 | 4 | 0.2 | 4 | new |
+| comparator_warm, stability, s11, rf_gm_block (core), sar, sar_gates | 12 | | below 0.2 | 8 | |
+| all benches | 244 | | 114.1 | | |
+
+Beside the benches, the planted faults rerun their rows at every corner:
+they took 268 s of wall time in signoff/akamix.toml and
+6 s in signoff/core.toml, the conversion runs under the if_amp
+fault the most.
 
 The picture below shows the drawn rf_gm, lo_quad and if_amp, from left to
 right, as `make core-png` draws it (layout/core_png.py).
@@ -138,10 +153,10 @@ npn13G2 sees more than 1.5 V, but the trim step and the offset on that bias
 are not the final ones. A calibration started before IREF flows therefore
 lands on a code that is wrong once IREF flows, and must be repeated by a new
 RST_N rising edge. In the run `make iref-late` (tt, IREF from 300 ns, commit
-d1dc27e) the search ran on the keep-alive bias with a trim step of 0.73 mV
-instead of 1.10 mV and 16.2 mA of supply current instead of 22.4 mA. A code
-landed n steps from mid-scale on that bias is then off by about 0.37 n mV
-once IREF flows, 7 mV for a code 20 steps out.
+4ecfb6b) the search ran on the keep-alive bias with a trim step of 0.98 mV
+instead of 1.13 mV and 20.6 mA of supply current instead of 23.1 mA. A code
+landed n steps from mid-scale on that bias is then off by about 0.16 n mV
+once IREF flows, 3.2 mV for a code 20 steps out.
 
 | Pin | Direction | Function |
 |---|---|---|
