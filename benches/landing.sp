@@ -1,8 +1,8 @@
 * landing: calibration against an offset injected at X, stopped after DONE
 * ----------------------------------------------------------------------------
 * The mixer's start-up and calibration timeline without the code sweep and
-* the RF tone. The LO starts at 238 ns, 8 ns before RST_N as in the mixer
-* testbench, and 6 ns before the offset at code 31.5 is read. A bench
+* the RF tone. The LO starts at 238 ns, 8 ns before RST_N, and 6 ns before
+* the offset at code 31.5 is read. A bench
 * current from X- to X+ stands for an offset of inject_lsb trim steps at
 * the IF output. A step moves about 1.33 uA of unit current from one side
 * to the other; runs at the nominal unit current gave 0.95 to 0.98 of the
