@@ -157,7 +157,7 @@ iref-late: sar-netlist-check layout
 
 # Each block's shortest testbench at the corner crossings, outside CI
 CROSSINGS := cold_high,hot_low,slow_passives,fast_passives
-CROSSING_BENCHES := s11 conversion stability headroom startup_vce dac_step comparator \
+CROSSING_BENCHES := s11 conversion stability headroom headroom_iref startup_vce dac_step comparator \
                     trim_dac logic_if
 
 crossings: sar-netlist-check layout

@@ -34,9 +34,11 @@ ROV5  OVR5 HIGH 1k
 * The operating point of one seed failed through gmin and source stepping,
 * fast_hot seed 5 with 1 Tohm from every node to ground and, since the
 * keep-alive reference of failure note 46, slow_cold seed 1. 10 Gohm (100 pA
-* a volt) lets both converge and moved the figure of slow_cold seed 2 by
-* 0.3 uV.
-.options method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e10
+* a volt) let both converge. With the input filter of if_amp, fast_hot
+* seed 3 failed the same way under KLU and converged with the shunt at 1 or
+* 100 Gohm, or with the sparse solver, which the deck now takes at about
+* 3 s more a run (failure note 57).
+.options method=gear reltol=1e-3 xtrtol=7 rshunt=1e10
 .control
 set noaskquit
 set wr_singlescale

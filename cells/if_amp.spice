@@ -49,10 +49,18 @@ XMSP  OUTP VBT VSS VSS sg13_hv_nmos w=75u l=1u ng=15
 * OUTP, so that the stability testbench can break the loop outside.
 XRFN  FBN INP VSS rppd w=6u l=10.8u    ; RF, sets the transimpedance
 XRFP  FBP INN VSS rppd w=6u l=10.8u
-XCFN  FBN INP cap_cmim w=5.8u l=5.8u   ; 50 fF, pole near 7 GHz, trims LO ripple and keeps the 1 GHz IF flat
-XCFP  FBP INN cap_cmim w=5.8u l=5.8u
 XRBN  VCC INP VSS rppd w=6u l=10.8u    ; RB = RF, noise gain 2
 XRBP  VCC INN VSS rppd w=6u l=10.8u
+
+* Input filter
+* The quad delivers the RF + LO sum at the level of the IF, 4.1 GHz with the
+* RF at 2 GHz. Passed on, it clips the stage and takes the pair's Vce over
+* 1.5 V. 1.5 pF across X against the loop's 25 ohm input makes a second
+* pole, 7 dB down at 4.1 GHz and 0.6 dB at 1 GHz. Two plates crossed keep
+* the bottom-plate load equal on INP and INN. A feedback capacitor across
+* RF instead costs over twice the droop at 1 GHz for the same attenuation.
+XCXA  INN INP cap_cmim w=22.3u l=22.3u  ; 0.75 pF, bottom plate on INP
+XCXB  INP INN cap_cmim w=22.3u l=22.3u  ; bottom plate on INN
 
 * Bleed, four separate instances a side
 * Supplies the quad current so the feedback resistors carry only the balance.

@@ -28,7 +28,7 @@ RC_W, RC_L       = "4u", "5u"        # if_amp collector loads
 RFC_W, RFC_L     = "8u", "3.9u"      # if_amp follower collector resistor
 RFB_W, RFB_L     = "6u", "10.8u"     # if_amp RF and RB
 CFC_W, CFC_L     = "20u", "20u"      # if_amp follower decoupling
-CF_W, CF_L       = "5.8u", "5.8u"    # if_amp feedback capacitors
+CX_W, CX_L       = "22.3u", "22.3u"  # if_amp input filter, two crossed
 FOLLOWER_NX      = 2
 
 # ----------------------------------------------------------------------------
@@ -476,7 +476,9 @@ def mim_top_to(block, x1, x2, y1, y2, island_x, bus_y):
 # RF and RB, bus group S4, hv PMOS bleed. INP and INN sit at the heights of
 # lo_quad's OUTP and OUTN buses and run on to the edge where the two cells
 # abut. In S4, INP and INN lie on either side of a track that holds FBN on
-# the left and FBP on the right, each only as long as its RF and CF need.
+# the left and FBP on the right, each only as long as its RF needs. The
+# input filter lies over the bleed row, its bottom plates strapped down to
+# S4 on Metal5 and its top plates on TopMetal1.
 AMP_ORDER   = "ABBAABBAABBAABBA"
 AMP_NMOS    = [("OUTN", SINK_W, SINK_NG), ("TAIL", TAIL_W, TAIL_NG), ("TAIL", TAIL_W, TAIL_NG),
                ("TAIL", TAIL_W, TAIL_NG), ("TAIL", TAIL_W, TAIL_NG), ("OUTP", SINK_W, SINK_NG)]
@@ -491,6 +493,8 @@ AMP_S4      = {"VCC": 29.4, "INP": 30.8, "FBN": 32.2, "FBP": 32.2, "INN": 33.6, 
 AMP_BLEED_Y = 37.0
 AMP_BLEED_X = 35.5                # half width of the bleed row
 AMP_FB_X    = (8.0, 12.5)         # FBN and FBP, mirrored
+AMP_CX_Y    = 39.0                # input filter plates, above the pair
+AMP_CX_X    = (5.0, 6.7, 20.0)    # inner plate edge, bottom strap, top island
 AMP_INP_RISERS = [6, 11]
 AMP_INN_RISERS = [7, 10]
 AMP_VCC_RISERS = [1, 16]
@@ -601,18 +605,19 @@ def if_amp():
     for column in AMP_VCC_RISERS:
         riser(block, CENTRES[column], pair + AMP_S3["VCC"], pair + AMP_S4["VCC"])
 
-    # Feedback capacitors over RF, bottom plate on INP or INN
-    for x, top_net, bottom_net in ((-6.7, "FBN", "INP"), (6.7, "FBP", "INN")):
-        w, l = um(CF_W), um(CF_L)
-        x1, y1 = x - w / 2, pair + AMP_S4["VBP"] - l + 0.3
-        block.device("cmim", {"w": CF_W, "l": CF_L}, x1, y1)
+    # Input filter over the bleed row, the left plate's bottom on INP and
+    # the right plate's on INN
+    w, l = um(CX_W), um(CX_L)
+    inner, strap, island = AMP_CX_X
+    y1 = pair + AMP_CX_Y
+    for side, bottom_net, top_net in ((-1, "INP", "INN"), (1, "INN", "INP")):
+        x1 = inner if side > 0 else -inner - w
+        block.device("cmim", {"w": CX_W, "l": CX_L}, x1, y1)
         bottom_y = pair + AMP_S4[bottom_net]
-        block.via("Metal3", "Metal5", x - 1.0, bottom_y - BUS_W / 2, x + 1.0, bottom_y + BUS_W / 2)
-        side = -1 if x < 0 else 1
-        edge = x1 + w if side > 0 else x1
-        island = edge + side * 2.0
-        mim_top_to(block, min(edge - side * 1.0, island), max(edge - side * 1.0, island) + 0.0,
-                   pair + AMP_S4[top_net] - 1.0, pair + AMP_S4[top_net] + 1.0, island, pair + AMP_S4[top_net])
+        block.via("Metal3", "Metal5", side * strap - 0.6, bottom_y - BUS_W / 2, side * strap + 0.6, bottom_y + BUS_W / 2)
+        block.box("Metal5", side * strap - 0.6, bottom_y - BUS_W / 2, side * strap + 0.6, y1)
+        top_y = pair + AMP_S4[top_net]
+        mim_top_to(block, side * island - 1.0, side * island + 1.0, top_y - 1.0, y1 + 2.0, side * island, top_y)
 
     # Follower decoupling over the NMOS row, bottom plate on the VSS rail
     w, l = um(CFC_W), um(CFC_L)
