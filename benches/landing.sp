@@ -51,7 +51,12 @@ IINJ  xdut.xn xdut.xp {inject_lsb*1.37u}
 .include $ROOT/cells/akamix.spice
 .include $ROOT/cells/sar_cal.spice
 
-.options method=gear reltol=1e-3 xtrtol=7 klu
+* Charge tolerance
+* The mixer testbench, which starts the same way, stopped at the foot of its
+* supply ramp at fast_hot seed 6 with 'timestep too small', because the
+* default chgtol of 10 fC, above the junction charges there, let the step
+* grow to 0.4 ns (failure note 58). This deck takes the same 0.1 fC.
+.options method=gear reltol=1e-3 xtrtol=7 klu chgtol=1e-16
 .control
 set noaskquit
 set wr_singlescale

@@ -78,7 +78,12 @@ CDN   DONE  0 5f
 .include $ROOT/cells/akamix.spice
 .include $ROOT/cells/sar_cal.spice
 
-.options method=gear reltol=1e-3 xtrtol=7 klu
+* Charge tolerance
+* At the foot of the supply ramp the junction charges lie under the default
+* chgtol of 10 fC, so the step grew to 0.4 ns within the first nanosecond,
+* and fast_hot seed 6 stopped there with 'timestep too small' (failure
+* note 58). 0.1 fC keeps the truncation error in control.
+.options method=gear reltol=1e-3 xtrtol=7 klu chgtol=1e-16
 .control
 set noaskquit
 set wr_singlescale

@@ -784,3 +784,72 @@ other's ptap1 module ('No such file or directory: /tmp/ptap1_code_pre.py').
 The run on 0965ba2 had passed by the order of the two builds. ``make
 layout`` now gives each build a temporary folder of its own, and three
 builds at once in separate copies all finish.
+
+56 Vce at the bottom of the RF band
+===================================
+
+With the RF at 2.0 GHz and the LO at 2.1 GHz, -8 and 0 dBm in total, the
+if_amp pair reached 1.599 V at slow_cold and at cold_high and 1.470 V at
+tt (``signoff sim signoff/akamix.toml headroom --at frf=2g --at flo=2.1g``
+on commit 4101b36). The headroom testbench ran only a 6 GHz RF and gave
+1.446 V. The quad delivers the RF + LO sum at about the level of the IF,
+and at 4.1 GHz the sum lay inside the output stage's band, whose
+transimpedance was only 2 dB down there at slow_cold. CN - CP carried
+839 mV at 4.1 GHz beside 879 mV at the IF, the followers saturated, and
+the collector of the pair's cut-off side rose toward VCC. With the 6 GHz
+RF the sum lies at 11.9 GHz, out of the band.
+
+Each attempt below ran a copy of the extracted slow_cold headroom deck with
+ideal capacitors added and the RF at 2.0 GHz. The droop is the stage's
+transimpedance at 1 GHz against 100 MHz, from an AC run of the same
+netlist.
+
+1. Feedback capacitor of 100 fF in place of 50 fF: 1.555 V, 0.65 dB of
+   droop.
+2. 1 pF across X beside the 50 fF feedback capacitor: 1.472 V, 0.75 dB.
+3. 1.5 pF across X and no feedback capacitor: 1.454 V, 0.53 dB. With IREF
+   rising while the tones run, the case that binds, 1.2 pF gave 1.509 V,
+   1.5 pF 1.495 V and 1.7 pF 1.488 V, the last 1.01 dB down at 1 GHz at
+   fast_hot.
+
+The capacitor at X makes a second pole with the loop's input resistance of
+about 25 ohm, so it falls off faster above 1 GHz than the feedback pole
+does. if_amp now carries two crossed 0.75 pF MIM capacitors across INP and
+INN over its bleed row and no feedback capacitor, and the headroom
+testbench runs the 6 GHz and the 2 GHz RF in turn for vce_max and for the
+rows with IREF absent and late. In the CI run on commit 2ee6a21 the worst
+figures were 1.447 V (vce_max, slow_cold, 2 GHz), 1.485 V (IREF absent,
+fast_hot, the Gm pair) and 1.490 V (IREF rising, slow_cold). The gain at
+1 GHz IF fell from 0.15 to 0.25 dB under the gain at 100 MHz to 0.65 to
+0.71 dB, the ripple of the row ripple_2g from 2.54 to 13.69 mV (CI run on
+commit 1702082) to 1.68 to 9.29 mV, and the noise figure estimate moved by
+0.03 dB at most.
+
+57 Ripple operating point after the input filter
+================================================
+
+In ``signoff sim signoff/akamix.toml ripple`` on the input filter of note
+56, fast_hot seed 3 stopped in its operating point, as in note 54. The
+filter moved every seed's mismatch draw, because the capacitors draw too.
+The same deck converged with the node shunt at 1 or 100 Gohm in place of
+10 Gohm, or with the sparse solver in place of KLU, so the outcome turns
+on small numerical changes. The deck now takes the sparse solver, at
+14.5 s of CPU for that run against 11.4 s with KLU, and all 30 runs give a
+figure.
+
+58 Mixer run stopped at the foot of the supply ramp
+===================================================
+
+In the CI run on commit 2ee6a21 the mixer run of fast_hot seed 6 stopped
+1.07 ns into the supply ramp with 'timestep too small' in a Gm HBT, so
+offset_after_cal, offset_before_cal and trim_lsb had no value there. The
+run stopped at the same point with KLU or the sparse solver, with node
+shunts of 0.1 to 1000 Gohm, a larger gmin, abstol or vntol, more iterations
+a step, or a lower integration order, and at 1.36 ns with trapezoidal
+integration. It passed with reltol at 1e-4 or with chgtol at 1e-16 in place
+of 1e-14. chgtol is the floor of ngspice's truncation error check on each
+charge, and the junction charges at the foot of the ramp lie well under
+the default 10 fC, which let the step grow to 0.4 ns within the first
+nanosecond. The mixer and landing decks now set chgtol to 1e-16, which took
+the tt mixer run from 146 to 150 s of CPU and fast_hot seed 5 from 112 to
+128 s.
