@@ -232,11 +232,11 @@ targets of section 4.
    * - L6
      - Gain at 1 GHz IF 1.0 to 1.4 dB under the gain at 100 MHz.
      - moderate
-     - The feedback capacitor is 50 fF (pole near 7 GHz) instead of 150 fF.
-       The extra LO ripple it passes at 5.9 GHz is small next to the
-       comparator filter.
+     - The feedback capacitor went from 150 to 50 fF. Since T8 there is
+       none, and 1.5 pF across X sets the stage's roll-off.
      - own row if_band (conversion.if_band_db within 1 dB) at every corner
-       in ``ci``: -0.12 to -0.24 dB.
+       in ``ci``: -0.12 to -0.24 dB; -0.65 to -0.71 dB in the CI run on
+       commit 066b4da.
    * - L7
      - if_amp held two 0 V loop probes.
      - moderate
@@ -562,9 +562,14 @@ on the trim pins at the slow Liberty corner.
 --------------------------------------------------------------------
 
 The headroom testbench, with IREF on time, absent (1 nA) and rising while
-the LO and RF run, ran once at the four crossings of section 4.4 on the bias
-of commit 80d3e7a (``signoff sim benches/crossings.toml headroom
-headroom_iref --samples 0``). Every npn13G2 stayed under 1.5 V:
+the LO and RF run, each case with the RF at 6 GHz and at 2 GHz, ran at the
+four crossings of section 4.4 on commit 066b4da (``make crossings JOBS=5``).
+Every npn13G2 stayed under 1.5 V. The table gives the worst of the two
+tones and the gain at 1 GHz IF against 100 MHz from the same run. With IREF
+on time at tt, -40 C, 3.465 V and VDDL 1.26 V, a point inside the
+crossings, the worst was 1.447 V, and with IREF absent and rising 1.468 and
+1.482 V (``signoff sim signoff/akamix.toml headroom headroom_iref --corner
+tt --at temp=-40 --at vdd=3.465 --at vdd_logic=1.26``, same commit).
 
 .. list-table::
    :header-rows: 1
@@ -573,22 +578,27 @@ headroom_iref --samples 0``). Every npn13G2 stayed under 1.5 V:
      - IREF on time (V)
      - IREF absent (V)
      - IREF rising (V)
+     - 1 GHz IF less 100 MHz (dB)
    * - cold_high
-     - 1.444
+     - 1.445
      - 1.469
      - 1.481
+     - -0.64
    * - hot_low
-     - 1.255
-     - 1.309
-     - 1.309
+     - 1.261
+     - 1.315
+     - 1.315
+     - -0.73
    * - slow_passives
-     - 1.318
-     - 1.345
-     - 1.357
+     - 1.315
+     - 1.342
+     - 1.351
+     - -0.72
    * - fast_passives
-     - 1.362
-     - 1.399
-     - 1.398
+     - 1.368
+     - 1.406
+     - 1.405
+     - -0.68
 
 The comparator testbench at the same crossings, on the comparator of commit
 0965ba2 with no mismatch, decided every trial right, in 0.91, 1.00, 0.82
@@ -822,6 +832,13 @@ CI run of ``.ci/run`` on commit 0965ba2 in a fresh clone with an empty HOME
        the environment gives them.
      - ``make mixer`` in a fresh clone of eb661d1 under ``env -i`` with an
        empty HOME: 116 s, 9.17 dB, landed on the best code.
+   * - T8
+     - At 2 GHz RF the 4.1 GHz RF + LO sum clipped if_amp: pair Vce
+       1.60 V, slow_cold.
+     - moderate
+     - 1.5 pF across X, no feedback capacitor (failure note 56).
+     - vce_max and IREF rows at both tones: 1.490 V worst, CI run on
+       066b4da.
 
 The trim step was also held to its 0.984 mV floor at every mismatch seed
 with room for three sigmas of its spread: trim_lsb is now judged over the

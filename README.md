@@ -26,7 +26,7 @@ and taken through the stock OpenROAD flow on ihp-sg13g2. The datasheet is
                                                          |
  trim_dac (6 bit, hv NMOS sinks) =======================>+
                                                          |
-         if_amp (pair, followers, RF, RB, hv PMOS bleed) +==[line]==> IFP/IFN
+         if_amp (input filter, pair, followers, RF, RB, bleed) +==[line]==> IFP/IFN
                                                          |
  comparator (RC filter, preamp, StrongARM) =READY, ZERO=> sar_cal (gates) => logic_if => trim_dac
 
@@ -37,7 +37,7 @@ and taken through the stock OpenROAD flow on ihp-sg13g2. The datasheet is
 ## 2 Results
 
 The short table below gives the specification's rows, and the own rows
-that are not met, from the CI run of `.ci/run` on commit 1702082 in a fresh
+that are not met, from the CI run of `.ci/run` on commit 066b4da in a fresh
 clone with an empty HOME (`make test`, which runs `signoff run` on
 signoff/core.toml and signoff/akamix.toml). rf_gm, lo_quad and if_amp are
 simulated from their extracted layout and the other blocks from their
@@ -50,26 +50,29 @@ the datasheet, [doc/datasheet.md](doc/datasheet.md).
 | Row | Limit | Worst, corner | Status |
 |---|---|---|---|
 | Conversion gain at 6 GHz RF, 100 MHz IF, 0 dBm LO, extracted core | at least 6 dB | 8.38 dB, fast_hot | met |
-| Whole macro converts a 6 GHz tone after start-up calibration | at least 6 dB | 8.36 dB, fast_hot | met |
-| Gain at 10 GHz less gain at 2 GHz | within 2.5 dB | -0.60 dB, fast_hot | met |
+| Whole macro converts a 6 GHz tone after start-up calibration | at least 6 dB | 8.42 dB, fast_hot | met |
+| Gain at 10 GHz less gain at 2 GHz | within 2.5 dB | -0.59 dB, fast_hot | met |
 | RF port S11, 2 to 10 GHz | at most -10 dB | -18.1 dB, fast_hot | met |
-| IF offset after calibration, every corner and seed | within 8 mV | +2.90 mV, fast_hot seed 1 | met |
-| IF offset before trim, within the trim range | within 31 mV | -22.4 mV, slow_cold seed 10 | met |
+| IF offset after calibration, every corner and seed | within 8 mV | +2.44 mV, tt seed 1 | met |
+| IF offset before trim, within the trim range | within 31 mV | -19.5 mV, slow_cold seed 10 | met |
 | Calibrated code against the best code, six decisions at 250 MHz | at most 1 code | 0 codes | met |
 | Supply current from both supplies, tt | at most 28 mA | 23.1 mA | met |
-| Highest npn13G2 collector-emitter voltage | at most 1.5 V | 1.446 V, slow_cold | met |
-| Model gain less transistor gain at 6 GHz | within 0.5 dB | +0.014 dB, slow_cold | met |
+| Highest npn13G2 collector-emitter voltage, RF at 6 and 2 GHz | at most 1.5 V | 1.447 V, slow_cold, 2 GHz | met |
+| Model gain less transistor gain at 6 GHz | within 0.5 dB | +0.023 dB, slow_cold | met |
 | SAR self-checking testbench failures, unknown outputs after reset | 0 | 0, 0 | met |
 | SAR routing violations, hold slack | 0, at least 0 ns | 0, +0.022 ns (slow Liberty) | met |
 | SAR setup slack, slow and fast Liberty, 5% derate | at least 0 ns | +0.107 ns (fast Liberty) | met |
-| Half the 2.000 GHz LO ripple at the comparator input (own row) | at most 1.2 mV | 13.69 mV, fast_hot seed 5 | not met, in signoff/pending |
+| Half the 2.000 GHz LO ripple at the comparator input (own row) | at most 1.2 mV | 9.29 mV, fast_hot seed 5 | not met, in signoff/pending |
 | Noise figure, double sideband, 6 GHz, estimate from .noise (stretch) | at most 12 dB | 15.1 dB, fast_hot | not met, gates nothing |
-| Input 1 dB compression point, tt (stretch) | at least -8 dBm | -3.30 dBm | met |
+| Input 1 dB compression point, tt (stretch) | at least -8 dBm | -2.80 dBm | met |
 
 The run ended in `SIGNOFF PASS core` and `SIGNOFF OPEN akamix (not
 signed off)`: 37 of the 38 rows of signoff/akamix.toml were met, and
 the one that was not, ripple_2g, stands in signoff/pending with its four
-recorded attempts (failure note 26). The comparator now has a preamplifier
+recorded attempts (failure note 26). The output stage now carries 1.5 pF
+across its input, which keeps the RF + LO sum from clipping it with the RF
+at the bottom of the band (failure note 56), and the collector-emitter rows
+run the RF at 2 GHz as well as at 6 GHz. The comparator has a preamplifier
 ahead of its latch (failure note 49). It decides within 1.5 ns of its
 clock edge with ss MOS at 85 C and 3.135 V, the slowest point of the SAR's
 period, with an offset sigma of at most 2 mV at every corner, and the DAC
@@ -92,47 +95,53 @@ following the transistors, design review section 4.6), a SAR that stops a
 decision early by its self-checking testbench, and a model pole taken at
 the wrong frequency by model_gain.
 
-That CI run took 123.5 core-minutes of CPU (user 122 min 32 s, system 57 s) and
-23 min 54 s on 8 cores, read by `/usr/bin/time -v` around `.ci/run`, with six
-simulations at a time. The CI run on commit ef08fd6, before the savings of
-design review section 6 (T6), took 163.3 core-minutes and 44 min 7 s with
-four at a time, and runs of the same commit have moved by some 15% on this
-machine. A 2-core machine runs two simulations at a time, each at about the
-CPU time of a run alone, which is less than with six at once (the Makefile
-gives the figures), so it finishes well within CI's 120 minutes.
+That CI run took 166.3 core-minutes of CPU (user 164 min 58 s, system
+79 s) and 31 min 58 s on 8 cores, read by `/usr/bin/time -v` around
+`.ci/run`, with six simulations at a time. The CI run on commit 1702082 took
+123.5 core-minutes and 23 min 54 s. The difference is the machine's speed
+on the day more than the design: the comparator benches, which this work
+did not change, took 1.7 to 1.8 times as long a run as on 1702082, and
+run one after the other alone on the same day, the tt mixer run took 153 s
+of CPU on commit 4101b36 and 127 s on 066b4da, the tt landing run with one
+injected offset 114 and 97 s, and the slow_cold headroom run, which now
+holds two tones, 42 and 54 s. A 2-core machine runs two simulations at a
+time, each at about the CPU time of a run alone, which is less than with
+six at once (the Makefile gives the figures), so it finishes within CI's
+120 minutes.
 
 The table below gives each bench's time in that run, summed over its runs,
 each run's wall time read from the times of its run folder's files. Each
 run is one single-threaded simulation or tool, so its wall time is close to
 its CPU time and a little above it. The last column marks the benches
-added by the work of design review section 6.
+whose decks this work changed: headroom and headroom_iref run a second
+tone, ripple takes the sparse solver, and mixer and landing a smaller
+charge tolerance (failure notes 56 to 58).
 
-| Bench | Runs | Time a run (s) | Summed run time (min) | Longest run (s) | New |
+| Bench | Runs | Time a run (s) | Summed run time (min) | Longest run (s) | Changed |
 |---|---|---|---|---|---|
-| mixer | 33 | 94 | 51.5 | 137 |  |
-| landing | 12 | 83 | 16.5 | 93 |  |
-| comparator | 90 | 7 | 10.8 | 8 |  |
-| ripple | 30 | 12 | 6.2 | 17 |  |
-| landing_hot | 4 | 75 | 5.0 | 77 | new |
-| conversion | 3 | 94 | 4.7 | 107 |  |
-| comparator_hot | 30 | 8 | 3.8 | 9 | new |
-| headroom_iref | 6 | 27 | 2.7 | 34 | new |
-| model | 3 | 52 | 2.6 | 59 |  |
-| compression | 1 | 148 | 2.5 | 148 |  |
-| dac_step | 3 | 44 | 2.2 | 47 |  |
-| startup_vce | 3 | 38 | 1.9 | 39 |  |
-| headroom | 3 | 27 | 1.3 | 28 |  |
-| flow | 1 | 52 | 0.9 | 52 |  |
-| noise | 3 | 11 | 0.5 | 15 |  |
-| sar_release | 1 | 14 | 0.2 | 14 | new |
-| lo_quad_block (core) | 3 | 4 | 0.2 | 4 | new |
-| if_amp_block (core) | 3 | 4 | 0.2 | 4 | new |
-| comparator_warm, stability, s11, rf_gm_block (core), sar, sar_gates | 12 | | below 0.2 | 8 | |
-| all benches | 244 | | 114.1 | | |
+| mixer | 33 | 119 | 65.3 | 154 | yes |
+| comparator | 90 | 13 | 19.0 | 18 |  |
+| landing | 12 | 94 | 18.9 | 116 | yes |
+| ripple | 30 | 17 | 8.7 | 25 | yes |
+| comparator_hot | 30 | 14 | 6.9 | 19 |  |
+| landing_hot | 4 | 94 | 6.3 | 95 | yes |
+| conversion | 3 | 121 | 6.0 | 148 |  |
+| headroom_iref | 6 | 48 | 4.8 | 63 | yes |
+| model | 3 | 70 | 3.5 | 80 |  |
+| dac_step | 3 | 60 | 3.0 | 62 |  |
+| startup_vce | 3 | 52 | 2.6 | 55 |  |
+| compression | 1 | 143 | 2.4 | 143 |  |
+| headroom | 3 | 42 | 2.1 | 46 | yes |
+| flow | 1 | 71 | 1.2 | 71 |  |
+| noise | 3 | 15 | 0.7 | 18 |  |
+| sar_release | 1 | 33 | 0.5 | 33 |  |
+| lo_quad_block (core) | 3 | 6 | 0.3 | 8 |  |
+| comparator_warm, stability, s11, if_amp_block (core), rf_gm_block (core), sar, sar_gates | 15 | | below 0.2 | 12 | |
+| all benches | 244 | | 152.8 | | |
 
 Beside the benches, the planted faults rerun their rows at every corner:
-they took 268 s of wall time in signoff/akamix.toml and
-6 s in signoff/core.toml, the conversion runs under the if_amp
+they took 350 s of wall time in signoff/akamix.toml and
+8 s in signoff/core.toml, the conversion runs under the if_amp
 fault the most.
 
 The picture below shows the drawn rf_gm, lo_quad and if_amp, from left to

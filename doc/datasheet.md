@@ -50,7 +50,7 @@ bcs, 3.465 V, VDDL 1.26 V, 85 C).
 ## 3 Electrical characteristics
 
 The table below gives each row of the specification and the project's own
-rows at each corner, from the sign-off run of `.ci/run` on commit 1702082
+rows at each corner, from the sign-off run of `.ci/run` on commit 066b4da
 (`signoff run signoff/akamix.toml`). rf_gm, lo_quad and if_amp are
 simulated from their extracted layout (C only), the other blocks from their
 schematics. A range covers the ten mismatch seeds of a corner (30 for the
@@ -62,39 +62,39 @@ run.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Whole macro converts a 6 GHz tone after start-up calibration, typical | at least 6 dB | 9.162 |  |  |
-| Whole macro converts a 6 GHz tone after start-up calibration, every corner | at least 6 dB | 9.162 | 9.861 | 8.356 |
-| Conversion gain at 6 GHz RF, 100 MHz IF, 0 dBm LO | at least 6 dB | 9.186 | 9.882 | 8.384 |
-| Gain at 10 GHz less gain at 2 GHz | at least -2.5, at most 2.5 dB | -0.5547 | -0.5175 | -0.5995 |
+| Whole macro converts a 6 GHz tone after start-up calibration, typical | at least 6 dB | 9.187 |  |  |
+| Whole macro converts a 6 GHz tone after start-up calibration, every corner | at least 6 dB | 9.187 | 9.843 | 8.42 |
+| Conversion gain at 6 GHz RF, 100 MHz IF, 0 dBm LO | at least 6 dB | 9.179 | 9.873 | 8.38 |
+| Gain at 10 GHz less gain at 2 GHz | at least -2.5, at most 2.5 dB | -0.5568 | -0.5336 | -0.5894 |
 | RF port S11, worst from 2 to 10 GHz | at most -10 dB | -19.91 | -19.4 | -18.07 |
-| Differential IF DC offset after calibration, every corner and mismatch seed | at least -8, at most 8 mV | -1.674 to 1.988 | -1.893 to 2.373 | -1.458 to 2.9 |
-| Differential IF DC offset before trim, within the trim range | at least -31, at most 31 mV | -21.71 to 5.389 | -22.39 to 5.102 | -20.66 to 5.622 |
+| Differential IF DC offset after calibration, every corner and mismatch seed | at least -8, at most 8 mV | -1.442 to 2.44 | -1.358 to 1.519 | -1.991 to 2.254 |
+| Differential IF DC offset before trim, within the trim range | at least -31, at most 31 mV | -19.12 to 7.329 | -19.48 to 7.187 | -18.37 to 7.275 |
 | Calibrated code against the best code, six decisions at 250 MHz | at most 1 codes | 0 | 0 | 0 |
 | Current from both supplies, typical | at most 28 mA | 23.06 |  |  |
-| Highest npn13G2 collector-emitter voltage, LO 0 dBm and RF -8 dBm | at most 1.5 V | 1.324 | 1.446 | 1.429 |
-| Model gain at 6 GHz less transistor gain at 6 GHz | at least -0.5, at most 0.5 dB | 0.01299 | 0.01443 | 0.008334 |
-| Phase margin of the shunt-feedback output stage loop | at least 45 deg | 80.23 | 80.09 | 80.51 |
-| Bias settled within 1% after the supplies reach 90% | at most 200 ns | 31.21 | 35.13 | 33.69 |
+| Highest npn13G2 collector-emitter voltage, LO 0 dBm and RF -8 dBm | at most 1.5 V | 1.326 | 1.447 | 1.436 |
+| Model gain at 6 GHz less transistor gain at 6 GHz | at least -0.5, at most 0.5 dB | 0.01695 | 0.02322 | 0.009913 |
+| Phase margin of the shunt-feedback output stage loop | at least 45 deg | 81.74 | 79.28 | 84.16 |
+| Bias settled within 1% after the supplies reach 90% | at most 200 ns | 31.15 | 35.32 | 33.7 |
 | Self-checking SAR bench around the model | at most 0 count | 0 |  |  |
 | Outputs unknown after reset | at most 0 count | 0 |  |  |
 | Routing violations of the SAR logic | at most 0 count | 0 |  |  |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.107 |  |  |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.022 |  |  |
-| Double-sideband noise figure at 6 GHz, estimate from .noise (stretch) | at most 12 dB | 14.59 | 13.87 | 15.09 |
-| Input 1 dB compression point, typical, schematic (stretch) | at least -8 dBm | -3.302 |  |  |
-| Trim step at every mismatch seed, so that 31.5 codes cover the 31 mV offset range | at least 0.984 mV | 1.137 to 1.206 | 1.229 to 1.308 | 1.029 to 1.093 |
-| Gain at 1 GHz IF less gain at 100 MHz IF, RF 6.9 and 6 GHz, LO 5.9 GHz | at least -1, at most 1 dB | -0.1865 | -0.2536 | -0.1451 |
+| Double-sideband noise figure at 6 GHz, estimate from .noise (stretch) | at most 12 dB | 14.6 | 13.9 | 15.1 |
+| Input 1 dB compression point, typical, schematic (stretch) | at least -8 dBm | -2.796 |  |  |
+| Trim step at every mismatch seed, so that 31.5 codes cover the 31 mV offset range | at least 0.984 mV | 1.143 to 1.203 | 1.225 to 1.306 | 1.029 to 1.086 |
+| Gain at 1 GHz IF less gain at 100 MHz IF, RF 6.9 and 6 GHz, LO 5.9 GHz | at least -1, at most 1 dB | -0.6997 | -0.6548 | -0.7093 |
 | Calibration landing with offsets injected just below major code transitions | at most 1 codes | 0 | 0 to 1 | 0 |
 | Calibration landing with the injected offsets at ss MOS, 85 C and 3.135 V | at most 1 codes |  | 0 |  |
-| Half the LO ripple at the comparator input, 2.000 GHz LO: 8 mV less three comparator sigmas, half a step and the DAC step error | at most 1.2 mV | 2.776 to 12.97 | 2.544 to 12.19 | 2.98 to 13.69 |
-| Comparator input error 2 ns after a trim code step | at most 0.25 mV | 0.05397 | 0.06989 | 0.04533 |
-| Comparator input error at the latch release 2 ns after a 16-code step, comparator clocked | at most 0.25 mV | 0.08656 | 0.09281 | 0.07178 |
-| Highest npn13G2 Vce from the 20 ns supply ramp, IREF on time | at most 1.5 V | 1.249 | 1.299 | 1.343 |
-| Highest npn13G2 Vce with VCC up and IREF 300 ns late | at most 1.5 V | 1.243 | 1.358 | 1.467 |
-| Highest npn13G2 Vce from the supply ramp with IREF absent | at most 1.5 V | 1.243 | 1.358 | 1.467 |
-| Highest npn13G2 Vce with IREF absent (1 nA), LO 0 dBm and RF -8 dBm | at most 1.5 V | 1.353 | 1.472 | 1.478 |
-| Highest npn13G2 Vce with LO 0 dBm and RF -8 dBm running before IREF rises | at most 1.5 V | 1.363 | 1.491 | 1.478 |
-| Model IF offset at codes 9, 32 and 54 less the transistors', half-unit sink on | at least -1, at most 1 mV | -0.4485 | -0.5062 | -0.3943 |
+| Half the LO ripple at the comparator input, 2.000 GHz LO: 8 mV less three comparator sigmas, half a step and the DAC step error | at most 1.2 mV | 1.807 to 8.911 | 1.688 to 8.659 | 1.681 to 9.286 |
+| Comparator input error 2 ns after a trim code step | at most 0.25 mV | 0.05315 | 0.06914 | 0.04444 |
+| Comparator input error at the latch release 2 ns after a 16-code step, comparator clocked | at most 0.25 mV | 0.08548 | 0.09001 | 0.07055 |
+| Highest npn13G2 Vce from the 20 ns supply ramp, IREF on time | at most 1.5 V | 1.249 | 1.298 | 1.343 |
+| Highest npn13G2 Vce with VCC up and IREF 300 ns late | at most 1.5 V | 1.242 | 1.357 | 1.467 |
+| Highest npn13G2 Vce from the supply ramp with IREF absent | at most 1.5 V | 1.242 | 1.357 | 1.467 |
+| Highest npn13G2 Vce with IREF absent (1 nA), LO 0 dBm and RF -8 dBm, RF at 6 and 2 GHz | at most 1.5 V | 1.355 | 1.474 | 1.485 |
+| Highest npn13G2 Vce with LO 0 dBm and RF -8 dBm running before IREF rises, RF at 6 and 2 GHz | at most 1.5 V | 1.363 | 1.49 | 1.485 |
+| Model IF offset at codes 9, 32 and 54 less the transistors', half-unit sink on | at least -1, at most 1 mV | -0.4474 | -0.5054 | -0.3943 |
 | SAR gate netlist lands on code 45 for a +13.5 LSB offset | at least 45, at most 45 code | 45 |  |  |
 | SAR gate netlist lands on code 12 for a -19.5 LSB offset | at least 12, at most 12 code | 12 |  |  |
 | SAR gate netlist searches that miss code 45, RST_N released in 5 ps steps from 100 ps before to 100 ps after a CLK falling edge, flop resets up to 50 ps apart | at most 0 count | 0 |  |  |
@@ -110,17 +110,23 @@ corner (1.32 V, -40 C) and a worst hold slack of +0.022 ns at the slow one
 slow corner's constraints take the comparator's strobe at its slowest point
 (ss MOS, 85 C, 3.135 V). The calibration rows judge the code error at each
 corner without mismatch; over the ten seeds of a corner the offset after
-calibration lay within -1.89 to +2.90 mV.
+calibration lay within -1.99 to +2.44 mV. The collector-emitter rows run the
+RF at 6 GHz with the LO at 5.9 GHz and at the bottom of the band, 2 GHz with
+the LO at 2.1 GHz, where the RF + LO sum lies nearest the IF band. At
+slow_cold the 2 GHz case sets the figure (1.447 V), and RF at 3, 4 and
+10 GHz gives 1.411, 1.395 and 1.388 V (`signoff sim signoff/akamix.toml
+headroom --corner slow_cold --at frf=... --at flo=...` on commit 066b4da).
 
 The unmet row and its reason are listed in signoff/pending and in the
 design failures document. Half the 2 GHz LO ripple at the comparator's
-filter node is 2.54 to 13.69 mV against 1.2 mV (failure note 26). It is read
+filter node is 1.68 to 9.29 mV against 1.2 mV (failure note 26). It is read
 ahead of the preamplifier, whose own pole attenuates the 2 GHz ripple about
 twice more before the latch, and the trimmed offset with a 2.000 GHz LO lay
 within -3.45 to +2.17 mV over the ten seeds at every corner in `make
 ripple-2g` on commit 35673de, with the comparator before its preamplifier
-(design review, section 4.2). The noise figure estimate is 13.9 to 15.1 dB
-against the stretch goal of 12 dB.
+and the output stage before its input filter (design review, section 4.2).
+The noise figure estimate is 13.9 to 15.1 dB against the stretch goal of
+12 dB.
 
 ## 4 Typical curves
 
@@ -190,11 +196,11 @@ value is 2/pi (0.637).
 | Front transadmittance, low frequency (mS) | 11.14 | 10.83 | 11.45 |
 | Front pole (GHz) | 31.1 | 32.0 | 30.1 |
 | Switching gain | 0.627 | 0.629 | 0.624 |
-| Transimpedance (ohm) | 420.7 | 466.9 | 374.9 |
-| IF pole (GHz) | 5.54 | 4.61 | 6.67 |
+| Transimpedance (ohm) | 420.8 | 467.0 | 375.0 |
+| IF pole (GHz) | 2.56 | 2.67 | 2.55 |
 | Trim step (mV) | 1.167 | 1.262 | 1.054 |
-| Model gain at 6 GHz (dB) | 9.20 | 9.89 | 8.39 |
-| Transistor gain at 6 GHz (dB) | 9.18 | 9.88 | 8.38 |
+| Model gain at 6 GHz (dB) | 9.19 | 9.89 | 8.39 |
+| Transistor gain at 6 GHz (dB) | 9.18 | 9.87 | 8.38 |
 
 ## 7 Layout
 
