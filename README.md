@@ -80,8 +80,9 @@ step it samples settles to 0.25 mV with the comparator clocked, so the
 rows comparator_slow_hot, cmp_decision_warm and dac_settle_clocked are met.
 RST_N is released through two flops on CLK, and a gate-level testbench
 that releases it across a clock edge with skewed flop resets lands every
-search (sar_release). With IREF absent or late and the LO and RF present,
-every npn13G2 stays under 1.5 V (vce_lo_no_iref, vce_lo_late_iref).
+search (sar_release). With IREF absent or late, VCC up and the LO and RF
+present, every npn13G2 stays under 1.5 V (vce_lo_no_iref,
+vce_lo_late_iref).
 
 The drawn core passes the kit's KLayout DRC deck and LVS (Magic and netgen)
 in signoff/core.toml, where lo_quad and if_amp are also judged by their
@@ -155,22 +156,24 @@ The macro pins are given in the table below. RF and LO pins are biased
 inside the macro and must be driven AC-coupled, with at most 10 pF on each
 pin, because the bias settling time (at most 200 ns after both supplies reach
 90%) is set by VLO and VBRF charging those capacitors. RST_N may rise 200 ns
-after both supplies reach 90% and IREF flows, with the LO running.
+after both supplies reach 90% and IREF flows, with the LO running and no RF
+signal, because any RF signal converts to an IF tone that the search
+samples as offset.
 
 The bias starts from a keep-alive reference before IREF flows, so that no
-npn13G2 sees more than 1.5 V, but the trim step and the offset on that bias
-are not the final ones. A calibration started before IREF flows therefore
-lands on a code that is wrong once IREF flows, and must be repeated by a new
-RST_N rising edge. In the run `make iref-late` (tt, IREF from 300 ns, commit
-4ecfb6b) the search ran on the keep-alive bias with a trim step of 0.98 mV
-instead of 1.13 mV and 20.6 mA of supply current instead of 23.1 mA. A code
-landed n steps from mid-scale on that bias is then off by about 0.16 n mV
-once IREF flows, 3.2 mV for a code 20 steps out.
+npn13G2 sees more than 1.5 V with VCC up, but the trim step and the offset
+on that bias are not the final ones. A calibration started before IREF flows
+therefore lands on a code that is wrong once IREF flows, and must be
+repeated by a new RST_N rising edge. In the run `make iref-late` (tt, IREF
+from 300 ns, commit 4ecfb6b) the search ran on the keep-alive bias with a
+trim step of 0.98 mV instead of 1.13 mV and 20.6 mA of supply current
+instead of 23.1 mA. A code landed n steps from mid-scale on that bias is
+then off by about 0.16 n mV once IREF flows, 3.2 mV for a code 20 steps out.
 
 | Pin | Direction | Function |
 |---|---|---|
 | RFP, RFN | in | RF, 2 to 10 GHz, 50 ohm a side, AC-coupled (at most 10 pF) |
-| LOP, LON | in | LO, 2 to 10 GHz, 0 dBm, 50 ohm a side, AC-coupled (at most 10 pF) |
+| LOP, LON | in | LO, 2 to 10 GHz, 0 dBm in total, 50 ohm a side, AC-coupled (at most 10 pF) |
 | IFP, IFN | out | IF, DC to 1 GHz, DC-coupled into 500 ohm differential and 0.5 pF a pin |
 | IREF | in | 100 uA reference current sunk into the macro |
 | CLK | in | calibration clock, 250 MHz, 1.2 V logic |

@@ -16,7 +16,7 @@ The macro pins are listed in the table below.
 | Pin | Direction | Function |
 |---|---|---|
 | RFP, RFN | in | RF, 2 to 10 GHz, 50 ohm a side, AC-coupled (at most 10 pF) |
-| LOP, LON | in | LO, 2 to 10 GHz, 0 dBm, 50 ohm a side, AC-coupled (at most 10 pF) |
+| LOP, LON | in | LO, 2 to 10 GHz, 0 dBm in total, 50 ohm a side, AC-coupled (at most 10 pF) |
 | IFP, IFN | out | IF, DC to 1 GHz, DC-coupled into 500 ohm differential and 0.5 pF a pin |
 | IREF | in | 100 uA reference current sunk into the macro |
 | CLK | in | calibration clock, 250 MHz, 1.2 V logic |
@@ -38,10 +38,10 @@ is given at the three corners that the sign-off runs.
 | Analog supply VCC | 3.135 to 3.465 V |
 | Logic supply VDDL | 1.14 to 1.26 V |
 | Temperature | -40 to 85 C |
-| LO drive | 0 dBm available from 50 ohm a side |
-| RF drive | up to -8 dBm for the collector-emitter limit of 1.5 V |
+| LO drive | 0 dBm available in total from 50 ohm a side (-3 dBm a side) |
+| RF drive | up to -8 dBm available in total (-11 dBm a side) for the collector-emitter limit of 1.5 V |
 | IF load | 500 ohm differential and 0.5 pF a pin |
-| Calibration clock | 250 MHz, RST_N at least 200 ns after both supplies reach 90% and IREF flows, with the LO running |
+| Calibration clock | 250 MHz, RST_N at least 200 ns after both supplies reach 90% and IREF flows, with the LO running and no RF signal |
 
 The corners are tt (3.3 V, VDDL 1.2 V, 27 C), slow_cold (ss MOS, passives and
 HBT wcs, 3.135 V, VDDL 1.14 V, -40 C) and fast_hot (ff MOS, passives and HBT
@@ -89,9 +89,9 @@ run.
 | Half the LO ripple at the comparator input, 2.000 GHz LO: 8 mV less three comparator sigmas, half a step and the DAC step error | at most 1.2 mV | 1.807 to 8.911 | 1.688 to 8.659 | 1.681 to 9.286 |
 | Comparator input error 2 ns after a trim code step | at most 0.25 mV | 0.05315 | 0.06914 | 0.04444 |
 | Comparator input error at the latch release 2 ns after a 16-code step, comparator clocked | at most 0.25 mV | 0.08548 | 0.09001 | 0.07055 |
-| Highest npn13G2 Vce from the 20 ns supply ramp, IREF on time | at most 1.5 V | 1.249 | 1.298 | 1.343 |
+| Highest npn13G2 Vce from the 20 ns supply ramp, IREF on time, first ramp from discharged nodes, no LO or RF | at most 1.5 V | 1.249 | 1.298 | 1.343 |
 | Highest npn13G2 Vce with VCC up and IREF 300 ns late | at most 1.5 V | 1.242 | 1.357 | 1.467 |
-| Highest npn13G2 Vce from the supply ramp with IREF absent | at most 1.5 V | 1.242 | 1.357 | 1.467 |
+| Highest npn13G2 Vce from the supply ramp with IREF absent, first ramp from discharged nodes, no LO or RF | at most 1.5 V | 1.242 | 1.357 | 1.467 |
 | Highest npn13G2 Vce with IREF absent (1 nA), LO 0 dBm and RF -8 dBm, RF at 6 and 2 GHz | at most 1.5 V | 1.355 | 1.474 | 1.485 |
 | Highest npn13G2 Vce with LO 0 dBm and RF -8 dBm running before IREF rises, RF at 6 and 2 GHz | at most 1.5 V | 1.363 | 1.49 | 1.485 |
 | Model IF offset at codes 9, 32 and 54 less the transistors', half-unit sink on | at least -1, at most 1 mV | -0.4474 | -0.5054 | -0.3943 |
@@ -110,7 +110,11 @@ corner (1.32 V, -40 C) and a worst hold slack of +0.022 ns at the slow one
 slow corner's constraints take the comparator's strobe at its slowest point
 (ss MOS, 85 C, 3.135 V). The calibration rows judge the code error at each
 corner without mismatch; over the ten seeds of a corner the offset after
-calibration lay within -1.99 to +2.44 mV. The collector-emitter rows run the
+calibration lay within -1.99 to +2.44 mV. The two supply ramp rows hold for
+a first ramp from discharged nodes with no LO or RF. A faster ramp, a supply
+that returns soon after a power-down, or a ramp with the LO and RF already
+present takes npn13G2 Vce over 1.5 V during the ramp. The collector-emitter
+rows with the LO and RF run the
 RF at 6 GHz with the LO at 5.9 GHz and at the bottom of the band, 2 GHz with
 the LO at 2.1 GHz, where the RF + LO sum lies nearest the IF band. At
 slow_cold the 2 GHz case sets the figure (1.447 V), and RF at 3, 4 and
@@ -169,10 +173,12 @@ repeated with a new rising edge of RST_N, which repeats the search in any
 case.
 
 RST_N may rise no earlier than 200 ns after both supplies reach 90% and IREF
-flows. A search that runs before IREF flows trims on the keep-alive bias and
-must be repeated. Before IREF flows the bias runs from a keep-alive
-reference 76 to 132 mV under the IREF level, and every npn13G2 stays under
-1.5 V with the LO and RF present (rows vce_lo_no_iref and
+flows, with the LO running and no RF signal. Any RF signal converts to an IF
+tone at the comparator input, which the search samples as offset. A search
+that runs before IREF flows trims on the keep-alive bias and must be
+repeated. Before IREF flows the bias runs from a keep-alive reference 76 to
+132 mV under the IREF level, and every npn13G2 stays under 1.5 V with VCC
+up and the LO and RF present (rows vce_lo_no_iref and
 vce_lo_late_iref).
 
 ## 6 Real-number model
