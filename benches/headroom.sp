@@ -54,7 +54,7 @@ ROV5  OVR5 HIGH 1k
 .options method=gear reltol=1e-3 xtrtol=7 klu
 .control
 set noaskquit
-save v(vcc) v(iref) @iref[current] v(rfsp) v(losp) v(xdut.qep) v(xdut.qen) v(xdut.xp) v(xdut.xn) v(xdut.vbrf) v(xdut.vlo) v(xdut.ifpi) v(xdut.ifni) v(xdut.xgm.ep1) v(xdut.xgm.ep2) v(xdut.xgm.ep3) v(xdut.xgm.ep4) v(xdut.xgm.ep5) v(xdut.xgm.ep6) v(xdut.xgm.ep7) v(xdut.xgm.ep8) v(xdut.xgm.en1) v(xdut.xgm.en2) v(xdut.xgm.en3) v(xdut.xgm.en4) v(xdut.xgm.en5) v(xdut.xgm.en6) v(xdut.xgm.en7) v(xdut.xgm.en8) v(xdut.xamp.cn) v(xdut.xamp.cp) v(xdut.xamp.fc) v(xdut.xamp.tail) v(xdut.xbias.n1) v(xdut.xbias.nr) v(xdut.xbias.vbc) v(xdut.xbias.esv) v(xdut.xbias.esk) v(xdut.xbias.drop) v(xdut.xbias.mc1) v(xdut.xbias.em1) v(xdut.xbias.mct) v(xdut.xbias.et) v(xdut.xbias.rc) v(xdut.xbias.re) v(xdut.xbias.keeptop) v(xdut.xbias.keepmid) v(xdut.xbias.keepr) v(xdut.xbias.kref) v(xdut.xbias.kcol) v(xdut.xbias.kemit) v(xdut.xbias.lobase) v(xdut.xbias.lomid) v(xdut.xbias.loref)
+save v(vcc) v(iref) @iref[current] v(rfsp) v(rfsn) v(losp) v(losn) v(xdut.qep) v(xdut.qen) v(xdut.xp) v(xdut.xn) v(xdut.vbrf) v(xdut.vlo) v(xdut.ifpi) v(xdut.ifni) v(xdut.xgm.ep1) v(xdut.xgm.ep2) v(xdut.xgm.ep3) v(xdut.xgm.ep4) v(xdut.xgm.ep5) v(xdut.xgm.ep6) v(xdut.xgm.ep7) v(xdut.xgm.ep8) v(xdut.xgm.en1) v(xdut.xgm.en2) v(xdut.xgm.en3) v(xdut.xgm.en4) v(xdut.xgm.en5) v(xdut.xgm.en6) v(xdut.xgm.en7) v(xdut.xgm.en8) v(xdut.xamp.cn) v(xdut.xamp.cp) v(xdut.xamp.fc) v(xdut.xamp.tail) v(xdut.xbias.n1) v(xdut.xbias.nr) v(xdut.xbias.vbc) v(xdut.xbias.esv) v(xdut.xbias.esk) v(xdut.xbias.drop) v(xdut.xbias.mc1) v(xdut.xbias.em1) v(xdut.xbias.mct) v(xdut.xbias.et) v(xdut.xbias.rc) v(xdut.xbias.re) v(xdut.xbias.keeptop) v(xdut.xbias.keepmid) v(xdut.xbias.keepr) v(xdut.xbias.kref) v(xdut.xbias.kcol) v(xdut.xbias.kemit) v(xdut.xbias.lobase) v(xdut.xbias.lomid) v(xdut.xbias.loref)
 
 * Run length
 * The late case runs 5 ns past the end of the IREF edge, where its Vce
@@ -91,7 +91,8 @@ while run <= 2
   tran 1p $&stop 0 6p
 
   * stimulus read back: IREF, and each tone's frequency over ten periods
-  * and its EMF over the window
+  * and its differential EMF over the window, which shows both sides and
+  * their antiphase
   let iref_now = @iref[current]
   let iref_end = iref_now[length(time) - 1]
   if abs(iref_end - iref_target) > 0.1u
@@ -116,8 +117,11 @@ while run <= 2
   meas tran rf_last when v(rfsp)=0 rise=11 td=5n
   meas tran lo_first when v(losp)=0 rise=1 td=5n
   meas tran lo_last when v(losp)=0 rise=11 td=5n
-  meas tran rf_pp pp v(rfsp) from=5n to=$&stop
-  meas tran lo_pp pp v(losp) from=5n to=$&stop
+  let in_window = time ge 5n
+  let rf_diff = (v(rfsp) - v(rfsn)) * in_window
+  let lo_diff = (v(losp) - v(losn)) * in_window
+  let rf_pp = vecmax(rf_diff) - vecmin(rf_diff)
+  let lo_pp = vecmax(lo_diff) - vecmin(lo_diff)
   let rf_ran = 10 / (rf_last - rf_first)
   let lo_ran = 10 / (lo_last - lo_first)
   if abs(rf_ran / rf_hz - 1) > 0.01
@@ -128,12 +132,12 @@ while run <= 2
     echo "headroom: the $tone LO ran at $&lo_ran Hz, not $&lo_hz Hz"
     quit 1
   end
-  if abs(rf_pp / (2 * rf_emf) - 1) > 0.01
-    echo "headroom: the $tone RF EMF was $&rf_pp V peak to peak, not twice $&rf_emf V"
+  if abs(rf_pp / (4 * rf_emf) - 1) > 0.01
+    echo "headroom: the $tone RF EMF was $&rf_pp V differential peak to peak, not four times $&rf_emf V"
     quit 1
   end
-  if abs(lo_pp / (2 * lo_emf) - 1) > 0.01
-    echo "headroom: the $tone LO EMF was $&lo_pp V peak to peak, not twice $&lo_emf V"
+  if abs(lo_pp / (4 * lo_emf) - 1) > 0.01
+    echo "headroom: the $tone LO EMF was $&lo_pp V differential peak to peak, not four times $&lo_emf V"
     quit 1
   end
   let rf_ghz = rf_ran / 1e9
