@@ -607,7 +607,7 @@ def if_amp():
 
     # Input filter over the bleed row, the left plate's bottom on INP and
     # the right plate's on INN
-    w, l = um(CX_W), um(CX_L)
+    w = um(CX_W)
     inner, strap, island = AMP_CX_X
     y1 = pair + AMP_CX_Y
     for side, bottom_net, top_net in ((-1, "INP", "INN"), (1, "INN", "INP")):
