@@ -105,7 +105,10 @@ did not change, took 1.7 to 1.8 times as long a run as on 1702082, and
 run one after the other alone on the same day, the tt mixer run took 153 s
 of CPU on commit 4101b36 and 127 s on 066b4da, the tt landing run with one
 injected offset 114 and 97 s, and the slow_cold headroom run, which now
-holds two tones, 42 and 54 s. A 2-core machine runs two simulations at a
+holds two tones, 42 and 54 s. The CI run on commit 8145f3a, which adds the
+headroom testbench's differential read-back, took 151.6 core-minutes (user
+150 min 24 s, system 70 s) and 29 min 8 s in the same way, with the same
+row figures. A 2-core machine runs two simulations at a
 time, each at about the CPU time of a run alone, which is less than with
 six at once (the Makefile gives the figures), so it finishes within CI's
 120 minutes.
